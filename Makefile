@@ -1,0 +1,54 @@
+# bhisti-clock build
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bhisti_bias bhisti_pd bhisti_ota bhisti_driver bhisti_vco
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlists seq sim test unit signoff crossings clean
+
+all: netlists seq
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+seq: build/seq/bhisti_seq.spice
+
+# sequencer, mapped to sky130_fd_sc_hd and written as SPICE
+build/seq/bhisti_seq.v: rtl/bhisti_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl -l build/seq/yosys.log
+
+build/seq/bhisti_seq.spice: build/seq/bhisti_seq.v tools/verilog_to_spice.py
+	$(PYTHON) tools/verilog_to_spice.py build/seq/bhisti_seq.v \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@.tmp && mv $@.tmp $@
+
+# accuracy bench at the typical corner
+sim: all
+	signoff sim signoff/bhisti_clock.toml accuracy --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the verdict is the last line of each
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: clean
+	$(MAKE) all
+	$(MAKE) unit
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* bhisti_clock accuracy: locked period against 2 ln2 Rref Cref, and supply power
+
+.include harness.inc
+
+vsupply supply 0 {vdd}
+rsupply supply vdd_ip 2
+rground vss_ip 0 2
+venable enable_src 0 pwl(0 0 200n 0 210n {vdd})
+
+* start near mid-range
+.ic v(xdut.ctlp)=0.9 v(xdut.ctln)=0.9
+
+.save v(clk_out) v(vss_ip) v(supply) i(vsupply) i(vreplica_r) i(vreplica_c)
+
+.control
+set num_threads=1
+tran 0.5n 40u 0 2n
+let clk = v(clk_out) - v(vss_ip)
+wrdata clk.txt clk
+
+* figures
+meas tran supply_volts find v(supply) at=1u
+meas tran supply_current avg i(vsupply) from=35.5u to=40u
+let threshold_v = supply_volts/2
+let power_uw = -supply_current*supply_volts*1e6
+echo "threshold_v = $&threshold_v"
+echo "power_uw = $&power_uw"
+echo "window_start_us = 35.5"
+echo "window_stop_us = 40"
+
+* period reference
+meas tran replica_current find i(vreplica_r) at=10n
+meas tran replica_charge find i(vreplica_c) at=500n
+let rref_kohm = -1e-3/replica_current
+let cref_pf = -2e6*replica_charge
+let tref_ns = 2*0.693147181*rref_kohm*cref_pf
+echo "rref_kohm = $&rref_kohm"
+echo "cref_pf = $&cref_pf"
+echo "tref_ns = $&tref_ns"
+.endc
+
+.end

@@ -1,0 +1,41 @@
+* bhisti_clock line: supply stepped through 1.62, 1.80 and 1.98 V
+
+.include harness.inc
+
+vsupply supply 0 pwl(0 1.62 24u 1.62 25u 1.80 47u 1.80 48u 1.98)
+rsupply supply vdd_ip 2
+rground vss_ip 0 2
+venable enable_src 0 pwl(0 0 200n 0 210n 1.62)
+
+* start near mid-range
+.ic v(xdut.ctlp)=0.9 v(xdut.ctln)=0.9
+
+.save v(clk_out) v(vss_ip) i(vreplica_r) i(vreplica_c)
+
+.control
+set num_threads=1
+tran 0.5n 70u 0 2n
+let clk = v(clk_out) - v(vss_ip)
+wrdata clk.txt clk
+
+* figures
+echo "threshold_v = 0.81"
+echo "low_start_us = 19.5"
+echo "low_stop_us = 24"
+echo "mid_start_us = 42.5"
+echo "mid_stop_us = 47"
+echo "high_start_us = 65.5"
+echo "high_stop_us = 70"
+
+* period reference
+meas tran replica_current find i(vreplica_r) at=10n
+meas tran replica_charge find i(vreplica_c) at=500n
+let rref_kohm = -1e-3/replica_current
+let cref_pf = -2e6*replica_charge
+let tref_ns = 2*0.693147181*rref_kohm*cref_pf
+echo "rref_kohm = $&rref_kohm"
+echo "cref_pf = $&cref_pf"
+echo "tref_ns = $&tref_ns"
+.endc
+
+.end

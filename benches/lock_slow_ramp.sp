@@ -1,0 +1,41 @@
+* bhisti_clock lock from a 1 ms supply ramp
+
+.include harness.inc
+
+vsupply supply 0 pwl(0 0 1000u {vdd})
+rsupply supply vdd_ip 2
+rground vss_ip 0 2
+venable enable_src 0 pwl(0 0 1000u {vdd})
+
+.save v(clk_out) v(vss_ip) v(supply) v(xdut.inp) v(xdut.inn) v(xdut.vcmi) i(vreplica_r) i(vreplica_c)
+
+.control
+set num_threads=1
+tran 0.5n 1080u 0 2n
+let clk = v(clk_out) - v(vss_ip)
+wrdata clk.txt clk
+
+* figures
+meas tran supply_volts find v(supply) at=1079u
+let threshold_v = supply_volts/2
+meas tran input_p avg v(xdut.inp) from=1070u to=1080u
+meas tran input_n avg v(xdut.inn) from=1070u to=1080u
+meas tran input_ref avg v(xdut.vcmi) from=1070u to=1080u
+let input_cm_error_mv = 1000*((input_p + input_n)/2 - input_ref)
+echo "input_cm_error_mv = $&input_cm_error_mv"
+echo "threshold_v = $&threshold_v"
+echo "ramp_end_us = 1000"
+echo "stop_us = 1080"
+
+* period reference
+meas tran replica_current find i(vreplica_r) at=10n
+meas tran replica_charge find i(vreplica_c) at=500n
+let rref_kohm = -1e-3/replica_current
+let cref_pf = -2e6*replica_charge
+let tref_ns = 2*0.693147181*rref_kohm*cref_pf
+echo "rref_kohm = $&rref_kohm"
+echo "cref_pf = $&cref_pf"
+echo "tref_ns = $&tref_ns"
+.endc
+
+.end

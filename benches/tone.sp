@@ -1,0 +1,45 @@
+* bhisti_clock tone: 100 mVpp, 100 kHz on VDD and then on ground
+
+.include harness.inc
+
+* two whole tone periods on each rail, zero at both ends
+bsupply supply 0 v = {vdd} + ((time > 25u) && (time < 45u) ? 0.05*sin(6.283185307e5*(time - 25u)) : 0)
+rsupply supply vdd_ip 2
+bground ground 0 v = ((time > 45u) && (time < 65u) ? 0.05*sin(6.283185307e5*(time - 45u)) : 0)
+rground vss_ip ground 2
+venable enable_src 0 pwl(0 0 200n 0 210n {vdd})
+
+* start near mid-range
+.ic v(xdut.ctlp)=0.9 v(xdut.ctln)=0.9
+
+.save v(clk_out) v(vss_ip) v(supply) i(vreplica_r) i(vreplica_c)
+
+.control
+set num_threads=1
+tran 0.5n 65u 0 2n
+let clk = v(clk_out) - v(vss_ip)
+wrdata clk.txt clk
+
+* figures
+meas tran supply_volts find v(supply) at=1u
+let threshold_v = supply_volts/2
+echo "threshold_v = $&threshold_v"
+echo "base_start_us = 20"
+echo "base_stop_us = 25"
+echo "vdd_start_us = 25"
+echo "vdd_stop_us = 45"
+echo "gnd_start_us = 45"
+echo "gnd_stop_us = 65"
+
+* period reference
+meas tran replica_current find i(vreplica_r) at=10n
+meas tran replica_charge find i(vreplica_c) at=500n
+let rref_kohm = -1e-3/replica_current
+let cref_pf = -2e6*replica_charge
+let tref_ns = 2*0.693147181*rref_kohm*cref_pf
+echo "rref_kohm = $&rref_kohm"
+echo "cref_pf = $&cref_pf"
+echo "tref_ns = $&tref_ns"
+.endc
+
+.end

@@ -1,0 +1,239 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import clockmeter as meter  # noqa: E402
+
+VDD = 1.8
+
+
+def square(edges, high_time, stop, step=1e-9, rise=0.2e-9):
+    """Sampled clock that rises through VDD/2 exactly at each given edge."""
+    times, values = [], []
+    time = 0.0
+    while time <= stop:
+        level = 0.0
+        for edge in edges:
+            if edge - rise / 2 <= time < edge + high_time:
+                position = (time - (edge - rise / 2)) / rise
+                level = VDD * min(1.0, position)
+                break
+        times.append(time)
+        values.append(level)
+        time += step
+    return times, values
+
+
+def write_run(folder, edges, figures, high_time=100e-9, stop=None):
+    stop = stop if stop is not None else edges[-1] + 200e-9
+    times, values = square(edges, high_time, stop)
+    with open(os.path.join(folder, "clk.txt"), "w") as handle:
+        for time, value in zip(times, values):
+            handle.write(f" {time:.12e}  {value:.6e}\n")
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Circuit: whole clock\n")
+        handle.write(f"threshold_v = {VDD / 2}\n")
+        for name, value in figures.items():
+            handle.write(f"{name} = {value}\n")
+
+
+def regular(period, count, first=100e-9):
+    return [first + index * period for index in range(count)]
+
+
+# edges and periods
+
+def test_rising_edges_land_on_the_rising_crossing():
+    times, values = square([100e-9, 350e-9], 60e-9, 500e-9)
+    edges = meter.rising_edges(times, values, VDD / 2)
+    assert edges == pytest.approx([100e-9, 350e-9], abs=2e-12)
+
+
+def test_falling_edges_are_not_counted():
+    # high for 60 ns: a falling-edge detector would report 160 and 410 ns
+    times, values = square([100e-9, 350e-9], 60e-9, 500e-9)
+    edges = meter.rising_edges(times, values, VDD / 2)
+    assert all(abs(edge - 160e-9) > 1e-9 and abs(edge - 410e-9) > 1e-9 for edge in edges)
+
+
+def test_mean_period_uses_whole_detector_cycles():
+    # alternate periods of 240 and 260 ns average to 250 ns over whole cycles only
+    edges = [0.0]
+    for index in range(20):
+        edges.append(edges[-1] + (240e-9 if index % 2 == 0 else 260e-9))
+    assert meter.mean_period(edges, 0.0, edges[-1]) == pytest.approx(250e-9, rel=1e-9)
+    # a window with an odd count of periods drops the last one
+    assert meter.mean_period(edges, 0.0, edges[3]) == pytest.approx(250e-9, rel=1e-9)
+
+
+def test_mean_period_needs_a_cycle():
+    with pytest.raises(meter.MeasureError):
+        meter.mean_period([0.0, 250e-9], 0.0, 1e-6)
+
+
+def test_period_error_sign():
+    assert meter.period_error_pct(252.5e-9, 250e-9) == pytest.approx(1.0)
+    assert meter.period_error_pct(247.5e-9, 250e-9) == pytest.approx(-1.0)
+
+
+def test_one_leg_one_percent_high_moves_the_period_by_half_a_percent():
+    # detector legs R and 1.01 R in series with C, reset to -VDD and charged toward +VDD
+    resistance, capacitance = 90.15e3, 2.0e-12
+    tau = (resistance + 1.01 * resistance) * capacitance
+    step = tau / 200000
+    time, voltage = 0.0, -VDD
+    while voltage < 0.0:
+        voltage += step * (VDD - voltage) / tau
+        time += step
+    crossing = time - step * voltage / (step * (VDD - voltage) / tau)
+    reference = 2 * math.log(2) * resistance * capacitance
+    edges = regular(crossing, 40)
+    figures = {"window_start_us": 0.0, "window_stop_us": 1e6 * edges[-1], "tref_ns": reference * 1e9}
+    result = meter.accuracy(edges, figures)
+    assert result["period_error_pct"] == pytest.approx(0.5, abs=0.01)
+
+
+# picking the worst
+
+def test_signed_worst_in_both_orders():
+    assert meter.signed_worst([0.3, -0.4]) == -0.4
+    assert meter.signed_worst([-0.4, 0.3]) == -0.4
+    assert meter.signed_worst([0.5, -0.2]) == 0.5
+    assert meter.signed_worst([-0.2, 0.5]) == 0.5
+
+
+@pytest.mark.parametrize("low_period, high_period, expected", [
+    (250e-9 / 1.002, 250e-9 / 0.997, -0.3),
+    (250e-9 / 0.997, 250e-9 / 1.002, -0.3),
+    (250e-9 / 1.004, 250e-9 / 0.999, 0.4),
+])
+def test_line_picks_the_larger_change_with_its_sign(low_period, high_period, expected):
+    edges = regular(low_period, 21)
+    edges += [edges[-1] + 1e-6 + index * 250e-9 for index in range(21)]
+    edges += [edges[-1] + 1e-6 + index * high_period for index in range(21)]
+    figures = {
+        "low_start_us": 0.0, "low_stop_us": edges[20] * 1e6,
+        "mid_start_us": edges[21] * 1e6, "mid_stop_us": edges[41] * 1e6,
+        "high_start_us": edges[42] * 1e6, "high_stop_us": edges[62] * 1e6,
+    }
+    assert meter.line(edges, figures)["line_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+# settling and deviation
+
+def test_settle_time_is_the_end_of_the_last_cycle_outside_the_band():
+    edges = [0.0]
+    while edges[-1] < 30e-6:
+        period = 300e-9 if edges[-1] < 10e-6 else 250e-9
+        edges.append(edges[-1] + period)
+    points = meter.cycle_frequencies(edges)
+    settle = meter.settle_time(points, 4e6, 1.0, 2e-6)
+    # the first whole 250 ns cycle starts near 10 us
+    assert 7.9e-6 < settle < 8.6e-6
+
+
+def test_settle_time_counts_a_late_start():
+    edges = [20e-6 + index * 250e-9 for index in range(80)]
+    points = meter.cycle_frequencies(edges)
+    assert meter.settle_time(points, 4e6, 1.0, 10e-6) == pytest.approx(10e-6)
+
+
+def test_settle_time_fails_when_never_settled():
+    points = [(0.0, 1e-6, 4e6), (1e-6, 2e-6, 4.2e6)]
+    with pytest.raises(meter.MeasureError):
+        meter.settle_time(points, 4e6, 1.0, 0.0)
+
+
+def test_lock_reports_error_against_the_reference():
+    edges = regular(252.5e-9, 400)
+    stop = edges[-1] * 1e6
+    figures = {"ramp_end_us": 0.0, "stop_us": stop, "tref_ns": 250.0}
+    result = meter.lock(edges, figures)
+    assert result["final_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert result["final_freq_mhz"] == pytest.approx(1e-6 / 252.5e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.006, 0.992), (0.992, 1.006)])
+def test_tone_peak_deviation_in_both_orders(first, second):
+    # one detector cycle (periods 50 and 51) runs fast or slow by first, another (70, 71) by second
+    periods = [250e-9] * 100
+    periods[50] = periods[51] = 250e-9 / first
+    periods[70] = periods[71] = 250e-9 / second
+    edges = [0.0]
+    for period in periods:
+        edges.append(edges[-1] + period)
+    figures = {
+        "base_start_us": 0.0, "base_stop_us": edges[40] * 1e6,
+        "vdd_start_us": edges[44] * 1e6, "vdd_stop_us": edges[60] * 1e6,
+        "gnd_start_us": edges[64] * 1e6, "gnd_stop_us": edges[80] * 1e6,
+    }
+    result = meter.tone(edges, figures)
+    assert result["vdd_tone_pct"] == pytest.approx(abs(first - 1) * 100, rel=1e-6)
+    assert result["gnd_tone_pct"] == pytest.approx(abs(second - 1) * 100, rel=1e-6)
+    assert result["baseline_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# whole runs from files
+
+def test_accuracy_from_files(tmp_path):
+    edges = regular(247.0e-9, 60)
+    figures = {"window_start_us": 1.0, "window_stop_us": 14.0, "tref_ns": 250.0}
+    write_run(tmp_path, edges, figures)
+    result = meter.measure("accuracy", str(tmp_path))
+    assert result["freq_mhz"] == pytest.approx(1e-6 / 247.0e-9, rel=1e-5)
+    assert result["period_error_pct"] == pytest.approx(-1.2, abs=1e-3)
+
+
+def test_missing_trace_fails(tmp_path):
+    write_run(tmp_path, regular(250e-9, 60), {"window_start_us": 1.0, "window_stop_us": 14.0,
+                                              "tref_ns": 250.0})
+    os.remove(tmp_path / "clk.txt")
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+    assert meter.main(["accuracy", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_trace_fails(tmp_path):
+    write_run(tmp_path, regular(250e-9, 60), {"window_start_us": 1.0, "window_stop_us": 14.0,
+                                              "tref_ns": 250.0})
+    with open(tmp_path / "clk.txt", "a") as handle:
+        handle.write(" 1.5e-05 nan\n")
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+    with open(tmp_path / "clk.txt", "w") as handle:
+        handle.write(" 0.0 0.0\n 1e-9 0.9 0.1\n")
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+
+
+def test_missing_reference_fails(tmp_path):
+    write_run(tmp_path, regular(250e-9, 60), {"window_start_us": 1.0, "window_stop_us": 14.0})
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+    with open(tmp_path / "run.log", "a") as handle:
+        handle.write("tref_ns = nan\n")
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+
+
+def test_a_stopped_clock_fails(tmp_path):
+    write_run(tmp_path, [100e-9, 350e-9], {"window_start_us": 0.0, "window_stop_us": 14.0,
+                                          "tref_ns": 250.0}, stop=14e-6)
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+
+
+@pytest.mark.parametrize("cold, hot, expected", [
+    (4.02, 3.97, -0.75), (3.97, 4.02, -0.75), (4.03, 3.99, 0.75), (3.99, 4.03, 0.75)])
+def test_temperature_drift_in_both_orders(cold, hot, expected):
+    assert meter.temperature_drift({-40: cold, 27: 4.0, 125: hot}) == pytest.approx(expected)
+
+
+def test_temperature_drift_needs_the_nominal_run():
+    with pytest.raises(meter.MeasureError):
+        meter.temperature_drift({-40: 4.0, 125: 4.1})
+    with pytest.raises(meter.MeasureError):
+        meter.temperature_drift({27: 4.0})

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Frequency figures of bhisti-clock taken from a clk_out trace written by a bench."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+DETECTOR_PERIODS = 2
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_trace(path):
+    """Read an ngspice wrdata file of one signal: time and value columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such trace")
+    times, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected two columns, got {len(fields)}")
+            try:
+                time, value = float(fields[0]), float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if not (math.isfinite(time) and math.isfinite(value)):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+            if times and time < times[-1]:
+                raise MeasureError(f"{path}:{number}: time runs backwards")
+            times.append(time)
+            values.append(value)
+    if len(times) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    return times, values
+
+
+def read_figures(path):
+    """The 'name = number' lines of a run log, the last value of each name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such log")
+    figures = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def need(figures, name):
+    if name not in figures:
+        raise MeasureError(f"the run printed no {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def rising_edges(times, values, level):
+    """Times where the signal rises through level, by linear interpolation."""
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            fraction = (level - before) / (after - before)
+            edges.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return edges
+
+
+def edges_between(edges, start, stop):
+    return [edge for edge in edges if start <= edge <= stop]
+
+
+def mean_period(edges, start, stop, group=DETECTOR_PERIODS):
+    """Mean period over the whole detector cycles that lie between start and stop."""
+    inside = edges_between(edges, start, stop)
+    cycles = (len(inside) - 1) // group
+    if cycles < 1:
+        raise MeasureError(
+            f"fewer than {group} periods between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    count = cycles * group
+    return (inside[count] - inside[0]) / count
+
+
+def cycle_frequencies(edges, group=DETECTOR_PERIODS):
+    """(start, end, frequency) of each detector cycle."""
+    points = []
+    for index in range(group, len(edges), group):
+        begin, end = edges[index - group], edges[index]
+        points.append((begin, end, group / (end - begin)))
+    return points
+
+
+def period_error_pct(period, reference):
+    if reference <= 0:
+        raise MeasureError("reference period is not positive")
+    return 100.0 * (period - reference) / reference
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign; the first one wins a tie."""
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    worst = values[0]
+    for value in values[1:]:
+        if abs(value) > abs(worst):
+            worst = value
+    return worst
+
+
+def settle_time(points, final, band_pct, start):
+    """Time after start until the clock runs and every later cycle stays within band_pct of final."""
+    if final <= 0:
+        raise MeasureError("final frequency is not positive")
+    later = [point for point in points if point[0] >= start]
+    if not later:
+        raise MeasureError("no detector cycle after the start")
+    settled = later[0][0]
+    for begin, end, frequency in later:
+        if abs(frequency - final) > final * band_pct / 100.0:
+            settled = end
+    if settled >= later[-1][1]:
+        raise MeasureError("the frequency is outside the band at the end of the run")
+    return settled - start
+
+
+def peak_deviation_pct(points, baseline, start, stop):
+    """Largest deviation of a detector cycle from baseline between start and stop, signed."""
+    inside = [frequency for begin, end, frequency in points if begin >= start and end <= stop]
+    if not inside:
+        raise MeasureError("no detector cycle in the window")
+    return signed_worst([100.0 * (frequency - baseline) / baseline for frequency in inside])
+
+
+# bench figures
+
+def accuracy(edges, figures):
+    start, stop = need(figures, "window_start_us") * 1e-6, need(figures, "window_stop_us") * 1e-6
+    reference = need(figures, "tref_ns") * 1e-9
+    period = mean_period(edges, start, stop)
+    return {
+        "freq_mhz": 1e-6 / period,
+        "period_ns": period * 1e9,
+        "period_error_pct": period_error_pct(period, reference),
+    }
+
+
+def lock(edges, figures):
+    ramp_end = need(figures, "ramp_end_us") * 1e-6
+    stop = need(figures, "stop_us") * 1e-6
+    reference = need(figures, "tref_ns") * 1e-9
+    final_period = mean_period(edges, stop - 10e-6, stop)
+    points = cycle_frequencies(edges)
+    settle = settle_time(points, 1.0 / final_period, 1.0, ramp_end)
+    inside = edges_between(edges, stop - 10e-6, stop)
+    if len(inside) < 17:
+        raise MeasureError("fewer than 16 periods in the last 10 us")
+    first = (inside[8] - inside[0]) / 8
+    last = (inside[-1] - inside[-9]) / 8
+    return {
+        "settle_us": settle * 1e6,
+        "final_freq_mhz": 1e-6 / final_period,
+        "final_error_pct": period_error_pct(final_period, reference),
+        "drift_pct": 100.0 * (first - last) / last,
+    }
+
+
+def line(edges, figures):
+    frequencies = {}
+    for label in ("low", "mid", "high"):
+        start = need(figures, f"{label}_start_us") * 1e-6
+        stop = need(figures, f"{label}_stop_us") * 1e-6
+        frequencies[label] = 1.0 / mean_period(edges, start, stop)
+    mid = frequencies["mid"]
+    changes = [100.0 * (frequencies[label] - mid) / mid for label in ("low", "high")]
+    return {
+        "freq_low_mhz": frequencies["low"] * 1e-6,
+        "freq_mid_mhz": mid * 1e-6,
+        "freq_high_mhz": frequencies["high"] * 1e-6,
+        "line_pct": signed_worst(changes),
+    }
+
+
+def tone(edges, figures):
+    points = cycle_frequencies(edges)
+    base_start = need(figures, "base_start_us") * 1e-6
+    base_stop = need(figures, "base_stop_us") * 1e-6
+    baseline = 1.0 / mean_period(edges, base_start, base_stop)
+    result = {"base_freq_mhz": baseline * 1e-6}
+    result["baseline_pct"] = peak_deviation_pct(points, baseline, base_start, base_stop)
+    for name in ("vdd", "gnd"):
+        start = need(figures, f"{name}_start_us") * 1e-6
+        stop = need(figures, f"{name}_stop_us") * 1e-6
+        result[f"{name}_tone_pct"] = abs(peak_deviation_pct(points, baseline, start, stop))
+    return result
+
+
+def temperature_drift(frequencies, nominal=27):
+    """Largest change of frequency from its value at the nominal temperature, signed, in percent."""
+    if nominal not in frequencies:
+        raise MeasureError(f"no run at {nominal} C")
+    if len(frequencies) < 2:
+        raise MeasureError("no run away from the nominal temperature")
+    base = frequencies[nominal]
+    return signed_worst([100.0 * (frequency - base) / base
+                         for temperature, frequency in sorted(frequencies.items()) if temperature != nominal])
+
+
+BENCHES = {"accuracy": accuracy, "lock": lock, "line": line, "tone": tone}
+
+
+def measure(bench, folder):
+    figures = read_figures(os.path.join(folder, "run.log"))
+    times, values = read_trace(os.path.join(folder, "clk.txt"))
+    level = need(figures, "threshold_v")
+    edges = rising_edges(times, values, level)
+    if len(edges) < 2 * DETECTOR_PERIODS + 1:
+        raise MeasureError(f"clk_out has only {len(edges)} rising edges")
+    return BENCHES[bench](edges, figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    options = parser.parse_args(argv)
+    try:
+        result = measure(options.bench, options.dir)
+    except MeasureError as error:
+        print(f"clockmeter: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
