@@ -27,10 +27,11 @@ rctln ctln_s ctln 20k
 
 xdut vdd vss ctlp ctln nbias ncas pbias pcas vregp_d vregn bhisti_driver
 
-* ring replica at its switching point, 16 inverters with input tied to output
+* ring replica, inverters with input tied to output, widened so that
+* its rail voltage matches the running ring at mid control
 vhdr vregp_d vregp 0
-xrn ring ring vregn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=16 ad=2.32 as=2.32 pd=20.64 ps=20.64 nrd=0.018 nrs=0.018
-xrp ring ring vregp vregp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=16 ad=4.64 as=4.64 pd=27.28 ps=27.28 nrd=0.009 nrs=0.009
+xrn ring ring vregn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=64 ad=9.28 as=9.28 pd=82.56 ps=82.56 nrd=0.0045 nrs=0.0045
+xrp ring ring vregp vregp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=128 nf=64 ad=18.56 as=18.56 pd=165.12 ps=165.12 nrd=0.0023 nrs=0.0023
 cring vregp vss 100f
 
 .control
@@ -41,7 +42,6 @@ save @m.xdut.xmt2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt2.msky130_fd_pr__nfet
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xmdio.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmdio.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xmdump.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmdump.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmfl.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmfl.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmflc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmflc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmh.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmh.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -52,6 +52,7 @@ save @m.xdut.xmpbnc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmpbnc.msky130_fd_pr__
 save @m.xdut.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmcpc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmcpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmnf.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnf.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmft.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmft.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vdsat]
 
@@ -62,7 +63,6 @@ let m_mt2 = abs(@m.xdut.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmt2.m
 let m_m1 = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m_m2 = abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m_mdio = abs(@m.xdut.xmdio.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmdio.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_mdump = abs(@m.xdut.xmdump.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmdump.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m_mfl = abs(@m.xdut.xmfl.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfl.msky130_fd_pr__nfet_01v8[vdsat])
 let m_mflc = abs(@m.xdut.xmflc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmflc.msky130_fd_pr__nfet_01v8[vdsat])
 let m_mh = abs(@m.xdut.xmh.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmh.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -73,13 +73,15 @@ let m_mpbnc = abs(@m.xdut.xmpbnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm
 let m_mcp = abs(@m.xdut.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m_mcpc = abs(@m.xdut.xmcpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m_mnf = abs(@m.xdut.xmnf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnf.msky130_fd_pr__nfet_01v8[vdsat])
+let m_mnfc = abs(@m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vdsat])
 let m_mft = abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vdsat])
 let m_mftc = abs(@m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vdsat])
 
 * the footer rests at its knee by design and is left out of the headroom
 let worst = 10
-foreach dev m_mt1 m_mt2 m_m1 m_m2 m_mdio m_mdump m_mfl m_mflc m_mh m_mhc m_mpb m_mpbn m_mpbnc m_mcp m_mcpc m_mnf
+foreach dev m_mt1 m_mt2 m_m1 m_m2 m_mdio m_mfl m_mflc m_mh m_mhc m_mpb m_mpbn m_mpbnc m_mcp m_mcpc m_mnf m_mnfc
   let w = vecmin($dev)
+  echo "margin $dev $&w"
   if w lt worst
     let worst = w
   end
@@ -90,6 +92,9 @@ let floor_ua = abs(i(vhdr)[0]) * 1e6
 let full_ua = abs(i(vhdr)[length(i(vhdr)) - 1]) * 1e6
 echo "header_floor_uA = $&floor_ua"
 echo "header_full_uA = $&full_ua"
+let mid = length(v(vregp)) / 2 - 0.5
+let vreg_mid = v(vregp)[mid] - v(vregn)[mid]
+echo "replica_rail_v = $&vreg_mid"
 let knee_mv = vecmin(m_mftc) * 1000
 echo "footer_knee_mv = $&knee_mv"
 

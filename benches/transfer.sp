@@ -1,7 +1,11 @@
-* bhisti_pd and bhisti_ota, charge moved from Cref into Cint within the transfer slot at 4 MHz
+* bhisti_pd and bhisti_ota, charge moved from Cref into Cint within the transfer slot
 
 .param tr=0.3n
 .param rdrv=500
+* The slots run at 3.57 MHz, off every corner's 2 ln2 Rref Cref (203 to 305 ns), so that the plates
+* always hold a sample to move.
+.param tv=280n
+vperiod period 0 {tv}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,20 +20,20 @@ epcas pcas 0 value={v(pbias)-0.25}
 vvcm vcm 0 0.9
 vvcmi vcmi 0 {vdd/2}
 
-* sequencer stand-in, 250 ns VCO period, detector cycle of 500 ns starting at 250 ns
-vdet sdet 0 pulse(0 {vdd} {250n-tr/2} {tr} {tr} {250n-tr} 500n)
-vdetb sdetb 0 pulse({vdd} 0 {250n-tr/2} {tr} {tr} {250n-tr} 500n)
-vxfer sxfer 0 pulse(0 {vdd} {531.25n-tr/2} {tr} {tr} {93.75n-tr} 500n)
-vxferb sxferb 0 pulse({vdd} 0 {531.25n-tr/2} {tr} {tr} {93.75n-tr} 500n)
-vrst srst 0 pulse(0 {vdd} {156.25n-tr/2} {tr} {tr} {62.5n-tr} 500n)
-vrstb srstb 0 pulse({vdd} 0 {156.25n-tr/2} {tr} {tr} {62.5n-tr} 500n)
-vpol spol 0 pulse(0 {vdd} {625n-tr/2} {tr} {tr} {500n-tr} 1000n)
-vpolb spolb 0 pulse({vdd} 0 {625n-tr/2} {tr} {tr} {500n-tr} 1000n)
-* CMFB clocks 50 ps late, as from their own gates; coincident edges stall the time step
-vcm1 scm1 0 pulse(0 {vdd} {31.3n-tr/2} {tr} {tr} {93.75n-tr} 250n)
-vcm1b scm1b 0 pulse({vdd} 0 {31.3n-tr/2} {tr} {tr} {93.75n-tr} 250n)
-vcm2 scm2 0 pulse(0 {vdd} {156.3n-tr/2} {tr} {tr} {93.75n-tr} 250n)
-vcm2b scm2b 0 pulse({vdd} 0 {156.3n-tr/2} {tr} {tr} {93.75n-tr} 250n)
+* sequencer stand-in, detector cycle of two VCO periods starting at one period
+vdet sdet 0 pulse(0 {vdd} {tv-tr/2} {tr} {tr} {tv-tr} {2*tv})
+vdetb sdetb 0 pulse({vdd} 0 {tv-tr/2} {tr} {tr} {tv-tr} {2*tv})
+vxfer sxfer 0 pulse(0 {vdd} {2.125*tv-tr/2} {tr} {tr} {0.375*tv-tr} {2*tv})
+vxferb sxferb 0 pulse({vdd} 0 {2.125*tv-tr/2} {tr} {tr} {0.375*tv-tr} {2*tv})
+vrst srst 0 pulse(0 {vdd} {0.625*tv-tr/2} {tr} {tr} {0.25*tv-tr} {2*tv})
+vrstb srstb 0 pulse({vdd} 0 {0.625*tv-tr/2} {tr} {tr} {0.25*tv-tr} {2*tv})
+vpol spol 0 pulse(0 {vdd} {2.5*tv-tr/2} {tr} {tr} {2*tv-tr} {4*tv})
+vpolb spolb 0 pulse({vdd} 0 {2.5*tv-tr/2} {tr} {tr} {2*tv-tr} {4*tv})
+* CMFB clocks 1 ns late, as from their own gates; coincident edges stall the time step
+vcm1 scm1 0 pulse(0 {vdd} {0.125*tv+1n-tr/2} {tr} {tr} {0.375*tv-tr} {tv})
+vcm1b scm1b 0 pulse({vdd} 0 {0.125*tv+1n-tr/2} {tr} {tr} {0.375*tv-tr} {tv})
+vcm2 scm2 0 pulse(0 {vdd} {0.625*tv+1n-tr/2} {tr} {tr} {0.375*tv-tr} {tv})
+vcm2b scm2b 0 pulse({vdd} 0 {0.625*tv+1n-tr/2} {tr} {tr} {0.375*tv-tr} {tv})
 rdet sdet det {rdrv}
 rdetb sdetb det_b {rdrv}
 rxfer sxfer xfer {rdrv}
@@ -65,18 +69,23 @@ scm fcm xota.vctl srv 0 servo
 
 .control
 set num_threads=1
-save v(xpd.pp) v(xpd.pn) v(outp) v(outn) v(inp) v(inn)
-tran 0.1n 2200n
+save v(xpd.pp) v(xpd.pn) v(outp) v(outn) v(period)
+tran 0.1n 2500n
 let vd = v(xpd.pp)-v(xpd.pn)
 let vo = v(outp)-v(outn)
 
 * last two transfers, one of each polarity
-meas tran vd0a find vd at=1530n
-meas tran vd1a find vd at=1626n
-meas tran vd0b find vd at=2030n
-meas tran vd1b find vd at=2126n
-meas tran vo0b find vo at=2030n
-meas tran vo1b find vo at=2126n
+let tv = v(period)[0]
+let t0a = 6.12*tv
+let t1a = 6.504*tv
+let t0b = 8.12*tv
+let t1b = 8.504*tv
+meas tran vd0a find vd at=$&t0a
+meas tran vd1a find vd at=$&t1a
+meas tran vd0b find vd at=$&t0b
+meas tran vd1b find vd at=$&t1b
+meas tran vo0b find vo at=$&t0b
+meas tran vo1b find vo at=$&t1b
 let moved_a = 100*(1-vd1a/vd0a)
 let moved_b = 100*(1-vd1b/vd0b)
 let moved = min(moved_a, moved_b)
@@ -85,8 +94,7 @@ let out_step_mv = 1000*(vo1b-vo0b)
 echo "vd_start_mv = $&vd_start_mv"
 echo "out_step_mv = $&out_step_mv"
 
-* Near the corner where 2 ln2 Rref Cref is 250 ns the plates start at zero and the ratio means
-* nothing, so the figure is left out and a row on it fails.
+* a sample too small for a ratio leaves the figure out, so the row fails
 if abs(vd_start_mv) > 5
   echo "moved_pct = $&moved"
   echo "moved_pol0_pct = $&moved_a"

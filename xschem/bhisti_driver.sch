@@ -15,123 +15,123 @@ C {devices/ipin.sym} 0 140 0 0 {name=p8 lab=pcas}
 C {devices/opin.sym} 0 160 0 0 {name=p9 lab=vregp}
 C {devices/opin.sym} 0 180 0 0 {name=p10 lab=vregn}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MT1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 70 0 0 {name=l1 sel=true lab=s1}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l2 sel=true lab=VSS}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l3 sel=true lab=nbias}
-C {devices/lab_pin.sym} 320 100 0 0 {name=l4 sel=true lab=VSS}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l1 lab=s1}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l3 lab=nbias}
+C {devices/lab_pin.sym} 320 100 0 0 {name=l4 lab=VSS}
 T {tail half, nbias mirror} 350 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MT2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 70 0 0 {name=l5 sel=true lab=s2}
-C {devices/lab_pin.sym} 720 130 0 0 {name=l6 sel=true lab=VSS}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l7 sel=true lab=nbias}
-C {devices/lab_pin.sym} 720 100 0 0 {name=l8 sel=true lab=VSS}
+C {devices/lab_pin.sym} 720 70 0 0 {name=l5 lab=s2}
+C {devices/lab_pin.sym} 720 130 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l7 lab=nbias}
+C {devices/lab_pin.sym} 720 100 0 0 {name=l8 lab=VSS}
 T {tail half, nbias mirror} 750 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RDEG W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 70 0 0 {name=l9 sel=true lab=s1}
-C {devices/lab_pin.sym} 1100 130 0 0 {name=l10 sel=true lab=s2}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l11 sel=true lab=VSS}
+C {devices/lab_pin.sym} 1100 70 0 0 {name=l9 lab=s1}
+C {devices/lab_pin.sym} 1100 130 0 0 {name=l10 lab=s2}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l11 lab=VSS}
 T {degeneration, sets the linear input range} 1150 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 100 0 0 {name=M1 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 70 0 0 {name=l12 sel=true lab=ctl}
-C {devices/lab_pin.sym} 1520 130 0 0 {name=l13 sel=true lab=s1}
-C {devices/lab_pin.sym} 1480 100 0 0 {name=l14 sel=true lab=ctlp}
-C {devices/lab_pin.sym} 1520 100 0 0 {name=l15 sel=true lab=VSS}
+C {devices/lab_pin.sym} 1520 70 0 0 {name=l12 lab=ctl}
+C {devices/lab_pin.sym} 1520 130 0 0 {name=l13 lab=s1}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=l14 lab=ctlp}
+C {devices/lab_pin.sym} 1520 100 0 0 {name=l15 lab=VSS}
 T {input pair, lvt for source headroom} 1550 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=M2 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 70 0 0 {name=l16 sel=true lab=dump}
-C {devices/lab_pin.sym} 1920 130 0 0 {name=l17 sel=true lab=s2}
-C {devices/lab_pin.sym} 1880 100 0 0 {name=l18 sel=true lab=ctln}
-C {devices/lab_pin.sym} 1920 100 0 0 {name=l19 sel=true lab=VSS}
+C {devices/lab_pin.sym} 1920 70 0 0 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 1920 130 0 0 {name=l17 lab=s2}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l18 lab=ctln}
+C {devices/lab_pin.sym} 1920 100 0 0 {name=l19 lab=VSS}
 T {input pair, lvt for source headroom} 1950 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 100 0 0 {name=MDUMP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2320 70 0 0 {name=l20 sel=true lab=VDD}
-C {devices/lab_pin.sym} 2320 130 0 0 {name=l21 sel=true lab=dump}
-C {devices/lab_pin.sym} 2280 100 0 0 {name=l22 sel=true lab=dump}
-C {devices/lab_pin.sym} 2320 100 0 0 {name=l23 sel=true lab=VDD}
-T {matches the diode for equal pair drains} 2350 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=MFL L=4.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 320 0 0 {name=l24 sel=true lab=fl}
-C {devices/lab_pin.sym} 320 380 0 0 {name=l25 sel=true lab=VSS}
-C {devices/lab_pin.sym} 280 350 0 0 {name=l26 sel=true lab=nbias}
-C {devices/lab_pin.sym} 320 350 0 0 {name=l27 sel=true lab=VSS}
-T {floor current, about 15% of range} 350 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=MFLC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 320 0 0 {name=l28 sel=true lab=ctl}
-C {devices/lab_pin.sym} 720 380 0 0 {name=l29 sel=true lab=fl}
-C {devices/lab_pin.sym} 680 350 0 0 {name=l30 sel=true lab=ncas}
-C {devices/lab_pin.sym} 720 350 0 0 {name=l31 sel=true lab=VSS}
-T {floor cascode} 750 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 350 0 0 {name=MDIO L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 320 0 0 {name=l32 sel=true lab=VDD}
-C {devices/lab_pin.sym} 1120 380 0 0 {name=l33 sel=true lab=ctl}
-C {devices/lab_pin.sym} 1080 350 0 0 {name=l34 sel=true lab=ctl}
-C {devices/lab_pin.sym} 1120 350 0 0 {name=l35 sel=true lab=VDD}
-T {control diode, lvt for pair headroom} 1150 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 350 0 0 {name=MH L=1 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 320 0 0 {name=l36 sel=true lab=VDD}
-C {devices/lab_pin.sym} 1520 380 0 0 {name=l37 sel=true lab=hm}
-C {devices/lab_pin.sym} 1480 350 0 0 {name=l38 sel=true lab=ctl}
-C {devices/lab_pin.sym} 1520 350 0 0 {name=l39 sel=true lab=VDD}
-T {header, 7 times the diode} 1550 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 350 0 0 {name=MHC L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 320 0 0 {name=l40 sel=true lab=hm}
-C {devices/lab_pin.sym} 1920 380 0 0 {name=l41 sel=true lab=vregp}
-C {devices/lab_pin.sym} 1880 350 0 0 {name=l42 sel=true lab=pcg}
-C {devices/lab_pin.sym} 1920 350 0 0 {name=l43 sel=true lab=VDD}
-T {header cascode, wide for low Vsg} 1950 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 350 0 0 {name=MPB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2320 320 0 0 {name=l44 sel=true lab=VDD}
-C {devices/lab_pin.sym} 2320 380 0 0 {name=l45 sel=true lab=pcg}
-C {devices/lab_pin.sym} 2280 350 0 0 {name=l46 sel=true lab=pcg}
-C {devices/lab_pin.sym} 2320 350 0 0 {name=l47 sel=true lab=VDD}
-T {cascode gate diode, long L sets header Vds} 2350 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MPBN L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l48 sel=true lab=pcgn}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l49 sel=true lab=VSS}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l50 sel=true lab=nbias}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l51 sel=true lab=VSS}
-T {cascode gate bias, 0.25 uA} 350 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MPBNC L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 570 0 0 {name=l52 sel=true lab=pcg}
-C {devices/lab_pin.sym} 720 630 0 0 {name=l53 sel=true lab=pcgn}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l54 sel=true lab=ncas}
-C {devices/lab_pin.sym} 720 600 0 0 {name=l55 sel=true lab=VSS}
-T {cascode gate bias cascode} 750 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=MCP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 570 0 0 {name=l56 sel=true lab=VDD}
-C {devices/lab_pin.sym} 1120 630 0 0 {name=l57 sel=true lab=cpm}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l58 sel=true lab=ctl}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l59 sel=true lab=VDD}
-T {copy of the control current} 1150 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MCPC L=0.5 W=1.4285714285714286 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 570 0 0 {name=l60 sel=true lab=cpm}
-C {devices/lab_pin.sym} 1520 630 0 0 {name=l61 sel=true lab=nfd}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 sel=true lab=pcg}
-C {devices/lab_pin.sym} 1520 600 0 0 {name=l63 sel=true lab=VDD}
-T {copy cascode} 1550 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=MNF L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 570 0 0 {name=l64 sel=true lab=nfd}
-C {devices/lab_pin.sym} 1920 630 0 0 {name=l65 sel=true lab=VSS}
-C {devices/lab_pin.sym} 1880 600 0 0 {name=l66 sel=true lab=nfd}
-C {devices/lab_pin.sym} 1920 600 0 0 {name=l67 sel=true lab=VSS}
-T {footer reference diode} 1950 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MFL L=4.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 70 0 0 {name=l20 lab=fl}
+C {devices/lab_pin.sym} 2320 130 0 0 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 2280 100 0 0 {name=l22 lab=nbias}
+C {devices/lab_pin.sym} 2320 100 0 0 {name=l23 lab=VSS}
+T {floor current, about 15% of range} 2350 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=MFLC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 320 0 0 {name=l24 lab=ctl}
+C {devices/lab_pin.sym} 320 380 0 0 {name=l25 lab=fl}
+C {devices/lab_pin.sym} 280 350 0 0 {name=l26 lab=ncas}
+C {devices/lab_pin.sym} 320 350 0 0 {name=l27 lab=VSS}
+T {floor cascode} 350 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MDIO L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 320 0 0 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} 720 380 0 0 {name=l29 lab=ctl}
+C {devices/lab_pin.sym} 680 350 0 0 {name=l30 lab=ctl}
+C {devices/lab_pin.sym} 720 350 0 0 {name=l31 lab=VDD}
+T {control diode, lvt for pair headroom} 750 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 350 0 0 {name=MH L=1 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 320 0 0 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 1120 380 0 0 {name=l33 lab=hm}
+C {devices/lab_pin.sym} 1080 350 0 0 {name=l34 lab=ctl}
+C {devices/lab_pin.sym} 1120 350 0 0 {name=l35 lab=VDD}
+T {header, 7 times the diode} 1150 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 350 0 0 {name=MHC L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 320 0 0 {name=l36 lab=hm}
+C {devices/lab_pin.sym} 1520 380 0 0 {name=l37 lab=vregp}
+C {devices/lab_pin.sym} 1480 350 0 0 {name=l38 lab=pcg}
+C {devices/lab_pin.sym} 1520 350 0 0 {name=l39 lab=VDD}
+T {header cascode, wide for low Vsg} 1550 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 350 0 0 {name=MPB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 320 0 0 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 1920 380 0 0 {name=l41 lab=pcg}
+C {devices/lab_pin.sym} 1880 350 0 0 {name=l42 lab=pcg}
+C {devices/lab_pin.sym} 1920 350 0 0 {name=l43 lab=VDD}
+T {cascode gate diode, long L sets header Vds} 1950 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 350 0 0 {name=MPBN L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 320 0 0 {name=l44 lab=pcgn}
+C {devices/lab_pin.sym} 2320 380 0 0 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 2280 350 0 0 {name=l46 lab=nbias}
+C {devices/lab_pin.sym} 2320 350 0 0 {name=l47 lab=VSS}
+T {cascode gate bias, 0.25 uA} 2350 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MPBNC L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l48 lab=pcg}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l49 lab=pcgn}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l50 lab=ncas}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l51 lab=VSS}
+T {cascode gate bias cascode} 350 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=MCP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 570 0 0 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l53 lab=cpm}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l54 lab=ctl}
+C {devices/lab_pin.sym} 720 600 0 0 {name=l55 lab=VDD}
+T {copy of the control current} 750 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=MCPC L=0.5 W=1.4285714285714286 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 570 0 0 {name=l56 lab=cpm}
+C {devices/lab_pin.sym} 1120 630 0 0 {name=l57 lab=nfd}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l58 lab=pcg}
+C {devices/lab_pin.sym} 1120 600 0 0 {name=l59 lab=VDD}
+T {copy cascode} 1150 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNF L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l60 lab=nfs}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 lab=nfd}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l63 lab=VSS}
+T {footer reference, gate from the top of its cascode} 1550 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=MNFC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 570 0 0 {name=l64 lab=nfd}
+C {devices/lab_pin.sym} 1920 630 0 0 {name=l65 lab=nfs}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l66 lab=ncas}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l67 lab=VSS}
+T {cascode, matches the footer drain voltage} 1950 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=MFT L=2 W=8.75 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 570 0 0 {name=l68 sel=true lab=ft}
-C {devices/lab_pin.sym} 2320 630 0 0 {name=l69 sel=true lab=VSS}
-C {devices/lab_pin.sym} 2280 600 0 0 {name=l70 sel=true lab=nfd}
-C {devices/lab_pin.sym} 2320 600 0 0 {name=l71 sel=true lab=VSS}
+C {devices/lab_pin.sym} 2320 570 0 0 {name=l68 lab=ft}
+C {devices/lab_pin.sym} 2320 630 0 0 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 2280 600 0 0 {name=l70 lab=nfd}
+C {devices/lab_pin.sym} 2320 600 0 0 {name=l71 lab=VSS}
 T {footer, 1.25 times the header copy} 2350 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MFTC L=1 W=8.75 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 820 0 0 {name=l72 sel=true lab=vregn}
-C {devices/lab_pin.sym} 320 880 0 0 {name=l73 sel=true lab=ft}
-C {devices/lab_pin.sym} 280 850 0 0 {name=l74 sel=true lab=ncas}
-C {devices/lab_pin.sym} 320 850 0 0 {name=l75 sel=true lab=VSS}
+C {devices/lab_pin.sym} 320 820 0 0 {name=l72 lab=vregn}
+C {devices/lab_pin.sym} 320 880 0 0 {name=l73 lab=ft}
+C {devices/lab_pin.sym} 280 850 0 0 {name=l74 lab=ncas}
+C {devices/lab_pin.sym} 320 850 0 0 {name=l75 lab=VSS}
 T {footer cascode, rests at its knee} 350 895 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 850 0 0 {name=CWP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 820 0 0 {name=l76 sel=true lab=vregp}
-C {devices/lab_pin.sym} 700 880 0 0 {name=l77 sel=true lab=VSS}
+C {devices/capa.sym} 700 850 0 0 {name=CWP m=1 value=5f}
+C {devices/lab_pin.sym} 700 820 0 0 {name=l76 lab=vregp}
+C {devices/lab_pin.sym} 700 880 0 0 {name=l77 lab=VSS}
 T {wire estimate} 750 895 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 850 0 0 {name=CWN m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 820 0 0 {name=l78 sel=true lab=vregn}
-C {devices/lab_pin.sym} 1100 880 0 0 {name=l79 sel=true lab=VSS}
+C {devices/capa.sym} 1100 850 0 0 {name=CWN m=1 value=5f}
+C {devices/lab_pin.sym} 1100 820 0 0 {name=l78 lab=vregn}
+C {devices/lab_pin.sym} 1100 880 0 0 {name=l79 lab=VSS}
 T {wire estimate} 1150 895 0 0 0.2 0.2 {}

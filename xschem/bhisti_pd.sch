@@ -87,13 +87,13 @@ C {devices/lab_pin.sym} 1120 470 0 1 {name=l39 lab=gpa}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l40 lab=det_b}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l41 lab=pol_b}
 C {devices/lab_pin.sym} 1120 500 0 1 {name=l42 lab=VSS}
-T {steering gate, 0.2 ns into the rail gate} 1160 440 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 1160 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=MSPAP L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l43 lab=det_b}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l44 lab=gpa}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l45 lab=pol}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l46 lab=VDD}
-T {steering gate, 0.2 ns into the rail gate} 1560 440 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 1560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=MKPA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 470 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1920 530 0 1 {name=l48 lab=gpa}
@@ -105,13 +105,13 @@ C {devices/lab_pin.sym} 2320 470 0 1 {name=l51 lab=gna}
 C {devices/lab_pin.sym} 2320 530 0 1 {name=l52 lab=det}
 C {devices/lab_pin.sym} 2280 500 0 0 {name=l53 lab=pol}
 C {devices/lab_pin.sym} 2320 500 0 1 {name=l54 lab=VSS}
-T {steering gate, 0.2 ns into the rail gate} 2360 440 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 2360 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MSNAP L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l55 lab=det}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l56 lab=gna}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l57 lab=pol_b}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l58 lab=VDD}
-T {steering gate, 0.2 ns into the rail gate} 360 640 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=MKNA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 670 0 1 {name=l59 lab=gna}
 C {devices/lab_pin.sym} 720 730 0 1 {name=l60 lab=VSS}
@@ -123,13 +123,13 @@ C {devices/lab_pin.sym} 1120 670 0 1 {name=l63 lab=gpb}
 C {devices/lab_pin.sym} 1120 730 0 1 {name=l64 lab=det_b}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l65 lab=pol}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l66 lab=VSS}
-T {steering gate, 0.2 ns into the rail gate} 1160 640 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 1160 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MSPBP L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 670 0 1 {name=l67 lab=det_b}
 C {devices/lab_pin.sym} 1520 730 0 1 {name=l68 lab=gpb}
 C {devices/lab_pin.sym} 1480 700 0 0 {name=l69 lab=pol_b}
 C {devices/lab_pin.sym} 1520 700 0 1 {name=l70 lab=VDD}
-T {steering gate, 0.2 ns into the rail gate} 1560 640 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 1560 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 700 0 0 {name=MKPB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 670 0 1 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l72 lab=gpb}
@@ -141,13 +141,13 @@ C {devices/lab_pin.sym} 2320 670 0 1 {name=l75 lab=gnb}
 C {devices/lab_pin.sym} 2320 730 0 1 {name=l76 lab=det}
 C {devices/lab_pin.sym} 2280 700 0 0 {name=l77 lab=pol_b}
 C {devices/lab_pin.sym} 2320 700 0 1 {name=l78 lab=VSS}
-T {steering gate, 0.2 ns into the rail gate} 2360 640 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 2360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MSNBP L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l79 lab=det}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l80 lab=gnb}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l81 lab=pol}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l82 lab=VDD}
-T {steering gate, 0.2 ns into the rail gate} 360 840 0 0 0.2 0.2 {}
+T {steering gate, delays both det edges alike} 360 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MKNB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 870 0 1 {name=l83 lab=gnb}
 C {devices/lab_pin.sym} 720 930 0 1 {name=l84 lab=VSS}
