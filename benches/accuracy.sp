@@ -2,24 +2,22 @@
 
 .include harness.inc
 
-vsupply supply 0 {vdd}
+* a 1 us power-up leaves the integrator at mid-range with its common mode settled
+vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
-venable enable_src 0 pwl(0 0 200n 0 210n {vdd})
-
-* start near mid-range
-.ic v(xdut.ctlp)=0.9 v(xdut.ctln)=0.9
+venable enable_src 0 pwl(0 0 1u {vdd})
 
 .save v(clk_out) v(vss_ip) v(supply) i(vsupply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran 0.5n 40u 0 2n
+tran 0.5n 40u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 
 * figures
-meas tran supply_volts find v(supply) at=1u
+meas tran supply_volts find v(supply) at=2u
 meas tran supply_current avg i(vsupply) from=35.5u to=40u
 let threshold_v = supply_volts/2
 let power_uw = -supply_current*supply_volts*1e6

@@ -27,8 +27,9 @@ rctln ctln_s ctln 20k
 
 xdut vdd vss ctlp ctln nbias ncas pbias pcas vregp_d vregn bhisti_driver
 
-* ring replica, inverters with input tied to output, widened so that
-* its rail voltage matches the running ring at mid control
+* ring replica, inverters with input tied to output, widened toward the
+* running ring's rail voltage; it still sits above the ring at ss_cold,
+* so the headroom figure is pessimistic there
 vhdr vregp_d vregp 0
 xrn ring ring vregn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=64 ad=9.28 as=9.28 pd=82.56 ps=82.56 nrd=0.0045 nrs=0.0045
 xrp ring ring vregp vregp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=128 nf=64 ad=18.56 as=18.56 pd=165.12 ps=165.12 nrd=0.0023 nrs=0.0023
@@ -55,6 +56,7 @@ save @m.xdut.xmnf.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnf.msky130_fd_pr__nfet
 save @m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmft.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmft.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vdsat]
+
 
 * control sweep from floor to full
 dc vdiff -0.75 0.75 0.05
@@ -104,6 +106,7 @@ tran 100n 30u 10u
 meas tran ihmax max i(vhdr)
 meas tran ihmin min i(vhdr)
 meas tran ihavg avg i(vhdr)
+* peak-to-peak header current over its mean
 let tone_pct = 100 * (ihmax - ihmin) / abs(ihavg)
 echo "tone_pct = $&tone_pct"
 .endc

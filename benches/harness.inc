@@ -3,6 +3,10 @@
 .include ../build/seq/bhisti_seq.spice
 .include replica.inc
 
+* A time step of at most 0.3 ns keeps the kit flip-flops from stepping over their own clock edges;
+* with longer steps they toggled twice or not at all. KLU makes the small steps affordable.
+.option klu
+
 renable enable_src enable_in 1k
 xenable enable_in vss_ip vss_ip vdd_ip vdd_ip en sky130_fd_sc_hd__buf_2
 

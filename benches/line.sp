@@ -2,19 +2,17 @@
 
 .include harness.inc
 
-vsupply supply 0 pwl(0 1.62 24u 1.62 25u 1.80 47u 1.80 48u 1.98)
+* a 1 us power-up leaves the integrator at mid-range with its common mode settled
+vsupply supply 0 pwl(0 0 1u 1.62 24u 1.62 25u 1.80 47u 1.80 48u 1.98)
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
-venable enable_src 0 pwl(0 0 200n 0 210n 1.62)
-
-* start near mid-range
-.ic v(xdut.ctlp)=0.9 v(xdut.ctln)=0.9
+venable enable_src 0 pwl(0 0 1u 1.62)
 
 .save v(clk_out) v(vss_ip) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran 0.5n 70u 0 2n
+tran 0.5n 70u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 

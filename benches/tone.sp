@@ -3,25 +3,23 @@
 .include harness.inc
 
 * two whole tone periods on each rail, zero at both ends
-bsupply supply 0 v = {vdd} + ((time > 25u) && (time < 45u) ? 0.05*sin(6.283185307e5*(time - 25u)) : 0)
+* a 1 us power-up leaves the integrator at mid-range with its common mode settled
+bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 25u) && (time < 45u) ? 0.05*sin(6.283185307e5*(time - 25u)) : 0)
 rsupply supply vdd_ip 2
 bground ground 0 v = ((time > 45u) && (time < 65u) ? 0.05*sin(6.283185307e5*(time - 45u)) : 0)
 rground vss_ip ground 2
-venable enable_src 0 pwl(0 0 200n 0 210n {vdd})
-
-* start near mid-range
-.ic v(xdut.ctlp)=0.9 v(xdut.ctln)=0.9
+venable enable_src 0 pwl(0 0 1u {vdd})
 
 .save v(clk_out) v(vss_ip) v(supply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran 0.5n 65u 0 2n
+tran 0.5n 65u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 
 * figures
-meas tran supply_volts find v(supply) at=1u
+meas tran supply_volts find v(supply) at=2u
 let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
 echo "base_start_us = 20"

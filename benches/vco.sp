@@ -1,13 +1,13 @@
 * bhisti_driver and bhisti_vco, frequency against control, start-up and supply current
 
-* supply, ramp parameters altered per run
+* supply, ramp altered per run
 vsup vdd_s 0 pulse(0 {vdd} 0 10u 1u 1 2)
 vdd vdd_s vdd 0
 vdut vdd vdd_dut 0
 vss vss 0 0
 
-* bias stand-in, current follows 1/R of res_high_po
-vrref rtop 0 0.1
+* bias stand-in, current follows 1/R of res_high_po and ramps with the supply
+erref rtop 0 vdd_s 0 {0.1 / vdd}
 xrref rtop rbot 0 sky130_fd_pr__res_high_po W=0.6 L=16 mult=1
 vrmeas rbot 0 0
 fnbias 0 nbias vrmeas 0.0935
@@ -104,10 +104,6 @@ echo "vregn_mid_v = $&vnmid"
 * floor and full control
 alter vdiff dc = -0.75
 tran 2n 7u
-meas tran f0max max v(ph0) from=3u to=7u
-meas tran f0min min v(ph0) from=3u to=7u
-meas tran fvp avg v(vregp) from=3u to=7u
-meas tran fvn avg v(vregn) from=3u to=7u
 meas tran tlo1 when v(ph0)=$vh rise=1 td=3u
 meas tran tlo2 when v(ph0)=$vh rise=3 td=3u
 let fmin_mhz = 2 / (tlo2 - tlo1) / 1e6

@@ -109,24 +109,24 @@ C {devices/lab_pin.sym} 1520 630 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 lab=nfd}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l63 lab=VSS}
 T {footer reference, gate from the top of its cascode} 1550 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=MNFC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=MNFC L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 570 0 0 {name=l64 lab=nfd}
 C {devices/lab_pin.sym} 1920 630 0 0 {name=l65 lab=nfs}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l66 lab=ncas}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l67 lab=VSS}
-T {cascode, matches the footer drain voltage} 1950 645 0 0 0.2 0.2 {}
+T {cascode, 4 times wide for mirror Vds, matches the footer} 1950 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=MFT L=2 W=8.75 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 570 0 0 {name=l68 lab=ft}
 C {devices/lab_pin.sym} 2320 630 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 2280 600 0 0 {name=l70 lab=nfd}
 C {devices/lab_pin.sym} 2320 600 0 0 {name=l71 lab=VSS}
 T {footer, 1.25 times the header copy} 2350 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MFTC L=1 W=8.75 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MFTC L=1 W=35.0 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 820 0 0 {name=l72 lab=vregn}
 C {devices/lab_pin.sym} 320 880 0 0 {name=l73 lab=ft}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l74 lab=ncas}
 C {devices/lab_pin.sym} 320 850 0 0 {name=l75 lab=VSS}
-T {footer cascode, rests at its knee} 350 895 0 0 0.2 0.2 {}
+T {footer cascode, same ratio as the reference, rests at its knee} 350 895 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 850 0 0 {name=CWP m=1 value=5f}
 C {devices/lab_pin.sym} 700 820 0 0 {name=l76 lab=vregp}
 C {devices/lab_pin.sym} 700 880 0 0 {name=l77 lab=VSS}
@@ -135,3 +135,5 @@ C {devices/capa.sym} 1100 850 0 0 {name=CWN m=1 value=5f}
 C {devices/lab_pin.sym} 1100 820 0 0 {name=l78 lab=vregn}
 C {devices/lab_pin.sym} 1100 880 0 0 {name=l79 lab=VSS}
 T {wire estimate} 1150 895 0 0 0.2 0.2 {}
+T {The pair drains carry no cascode because there is no room for one at ss, -40 C and 1.57 V. RDEG keeps their output resistance high.} 300 -200 0 0 0.3 0.3 {}
+T {pbias and pcas are not used in this cut.} 300 -150 0 0 0.3 0.3 {}

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4). This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. Every run named here is on schematics; the detector and integrator are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Charge left on the far ends of the Rref legs when the rail switches open drains onto the plates and shortens the period (about -0.9% at tt with 12 fF a side).
+     - high
+     - The far-end capacitance is sized against the plate capacitance so that the two terms cancel. Off dummy switches on the plates set the balance.
+     - Row plate_balance (plates bench, net term within 0.2% at tt, ss_cold and ff_hot). The extracted detector is not drawn yet, so its run is pending.
+   * - R2
+     - The plate capacitance was twice its budget, which moved the period by +0.55 to +0.6%.
+     - high
+     - Cref is 2 pF in two 1 pF anti-parallel halves with 90 kohm legs, and R1's balance carries the plate term.
+     - The plates bench prints the plate and far-end capacitance beside the terms. The comparison with extraction is pending with the layout.
+   * - R3
+     - The period budget, summed at 1.8 V, exceeded 1% at ss, -40 C, 1.62 V with a 5 mV offset.
+     - high
+     - The budget is worked at 1.62 V, and the integrator's offset is held by device area (sigma about 0.7 mV in eight samples at each corner). Chopping stays the first remedy.
+     - Row period_accuracy_mismatch (accuracy bench, eight fixed-seed samples at tt) and the offset_mv figure of the ota bench.
+   * - R4
+     - Transfer switches at the virtual ground had no gate drive at ss, -40 C, 1.62 V, so the loop gain collapsed.
+     - high
+     - nfet_01v8_lvt transfer switches, 16 um wide, with the input common mode at VDD/2 (see C1). At ss, -40 C, 1.57 V the switch is still close to threshold because of body effect, so the margin is thin (85% of a 210 mV sample moved).
+     - Row transfer_charge (transfer bench at tt, ss_cold and ff_hot). The 1.57 V case is in ``make crossings``.
+   * - R5
+     - A replica leg that draws its own mismatch makes the reference move with the sample.
+     - high
+     - The bench's replica leg and Cref halves carry the detector's sizes with mult raised to 10000, so they draw no mismatch and the sample's own mismatch counts as error.
+     - The known-answer test in the measurement's tests (one leg 1% high moves the period figure by 0.50%) and the replica tests, which check the sizes against the detector's netlist.
+   * - R6
+     - The lock bench ended at the start-up limit, and the tone started before the loop had settled.
+     - medium
+     - The lock bench runs 90 us and judges settling against its last 10 us. The tone bench prints a zero-tone baseline before the tone.
+     - Rows startup and tone_baseline, and the lock bench's drift_pct figure between the first and last eight periods of its last 10 us.
+   * - R7
+     - The CPU budget left out runs that CI must make.
+     - medium
+     - Every run is counted and the CPU time of each bench at tt and ff_hot is recorded.
+     - The CPU time table under runs/ and the recorded time of a whole CI run.
+   * - R8
+     - A standard PMOS diode in the driver left no headroom at ss, -40 C and the tone's trough.
+     - medium
+     - lvt devices for the diode and header, no cascode on the input pair, and the degeneration resistor for its output resistance.
+     - Row driver_headroom (driver bench at the corner's supply less 50 mV).
+   * - R9
+     - The pseudo-differential ring has a common-mode latched state that a slow ramp can land in.
+     - medium
+     - Cross-couplers sized so that the latched state's loop gain is below 1, and one forward NMOS 10% wider to break the symmetry.
+     - Rows vco_latched_start and vco_ramp_start (vco bench at tt, ss_cold and ff_hot). sf, fs and the whole-circuit 1 ms ramp are in ``make crossings``.
+   * - C1
+     - The plates' stray capacitance, left at VDD/2 by the detect window, is connected to the integrator's inputs at every transfer. Any input common mode other than VDD/2 is pulled there within 50 to 100 us, faster than any short bench shows.
+     - high
+     - vcmi is VDD/2 from a matched resistor divider, so the plates and the pseudo-resistors agree, and the input pair and the transfer switches are designed for VDD/2.
+     - Row input_common_mode (lock bench, input common mode against vcmi over its last 10 us).
+   * - C2
+     - The start-up row compared the frequency with the same run's last 10 us, so a loop that never locked could pass.
+     - high
+     - The lock bench also measures its last 10 us against the replicas' 2 ln2 Rref Cref.
+     - Row lock_reaches_reference (within 1%).
+   * - C3
+     - CPU ripple in step with clk_out is sampled at the same phase in every cycle, so the reset stores a fixed rail error and the loop locks to it (about 2% for 100 mVpp at 4 MHz).
+     - high
+     - Not fixed in this release. The remedy is a third VCO period in the detector cycle with the reset ending 180 degrees apart in alternate cycles. The exponential weighting of the detect window also leaves a fixed error from synchronous ripple, so the remedy would not remove all of it.
+     - The ripple_clk and ripple_half runs in ``make crossings`` (recorded under runs/). Listed in signoff/pending.
+   * - C4
+     - The accuracy and tone rows are binding on extracted transistors, but the decks simulate schematics, so a layout that adds plate capacitance could ship unseen.
+     - high
+     - Not built yet. The detector and integrator are not drawn. The accuracy and tone rows stay listed until their decks run with the extracted netlists.
+     - Listed in signoff/pending.
