@@ -50,5 +50,22 @@ test: clean
 	$(MAKE) unit
 	$(MAKE) signoff
 
+# runs outside CI, recorded under runs/crossings/ whatever they print, failures too
+CROSSING_CORNERS := ss_cold_rc_low ss_cold_1v57 ff_hot_1v62 ss_hot sf fs
+CROSSING_BENCHES := ref ota transfer plates driver vco
+crossings: all
+	@mkdir -p runs/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim crossings/bhisti_crossings.toml $$bench --corner $$corner --samples 0 \
+	    > runs/crossings/$${bench}_$${corner}.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_$${corner}.txt"; \
+	done; done
+	@for bench in ripple_clk ripple_half; do \
+	  signoff sim crossings/bhisti_crossings.toml $$bench --corner tt --samples 0 \
+	    > runs/crossings/$${bench}_tt.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_tt.txt"; \
+	done
+	signoff sim crossings/bhisti_crossings.toml lock_slow_ramp --corner tt --samples 0 \
+	  > runs/crossings/lock_slow_ramp_tt.txt 2>&1 || echo "failed: see runs/crossings/lock_slow_ramp_tt.txt"
+
 clean:
 	rm -rf build

@@ -109,5 +109,8 @@ meas tran ihavg avg i(vhdr)
 * peak-to-peak header current over its mean
 let tone_pct = 100 * (ihmax - ihmin) / abs(ihavg)
 echo "tone_pct = $&tone_pct"
+
+* CPU time for the record
+rusage everything
 .endc
 .end

@@ -16,7 +16,7 @@ vpcas pbias pcas 0.25
 vcm vcm 0 0.9
 
 * control, set per run to put the ring on the reference period
-vdiff diff 0 -0.3
+vdiff diff 0 0
 ectlp ctlp_s vcm diff 0 0.5
 ectln ctln_s vcm diff 0 -0.5
 rctlp ctlp_s ctlp 20k
@@ -71,18 +71,19 @@ xrestore vdd out vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.16 as=
 .ends
 
 * switching point from a self-biased copy, then the node held there by an ideal source
-vstp stp 0 0.7
-vstn stn 0 0.1
-xswitch msw msw msw msw stp stn vdd vss ringnode
+vrailp railp 0 0.7
+vrailn railn 0 0.1
+xselfbiased switchpoint switchpoint switchpoint switchpoint railp railn vdd vss ringnode
 vmid mid 0 dc 0.4 ac 1
-xnode mid mid node mid stp stn vdd vss ringnode
+xnode mid mid node mid railp railn vdd vss ringnode
 
 * header current noise, a driver copy against the ring's average rails
-xdrvcopy vdd vss ctlp_s ctln_s nbias ncas pbias pcas hdr ftr bhisti_driver
-vhdr hdr hdr_s 0
-vhdrset hdr_s 0 dc 0.7 ac 1
-vftr ftr 0 0.1
-hhdr header_ua 0 vhdr 1e6
+* Its control is taken ahead of the 20k resistors, so the integrator's own noise is left out.
+xdrvcopy vdd vss ctlp_s ctln_s nbias ncas pbias pcas header footer bhisti_driver
+vheader header header_s 0
+vheaderset header_s 0 dc 0.7 ac 1
+vfooter footer 0 0.1
+hheader header_ua 0 vheader 1e6
 
 * detector legs and Cref at bhisti_pd's sizes, rails swapped at 1 us
 vfa fa 0 ac 1 pwl(0 0 1u 0 1.001u {vdd})
@@ -92,13 +93,14 @@ xrb pn fb vss sky130_fd_pr__res_high_po W=0.6 L=163.83 mult=1
 xca pp pn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcb pn pp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
+* No .option klu here, because KLU breaks .noise.
 .control
 set num_threads=1
 echo "period jitter is an estimate from .noise of a ring node at its switching point, the header current and the detector's kT/C"
-save v(ph0) v(vregp) v(vregn) v(xvco.rp1) v(pp) v(pn) v(vdd) v(msw) vhdr#branch
+save v(ph0) v(vregp) v(vregn) v(xvco.rp1) v(pp) v(pn) v(vdd) v(switchpoint) vheader#branch
 
 * reference period from the detector replica, then two secant steps of the control onto it
-tran 1n 3.5u
+tran 1n 4u
 let vref = v(pp) - v(pn)
 let dref = deriv(vref)
 meas tran tref when vref=0 cross=1 td=1.001u
@@ -109,22 +111,22 @@ set vh = "$&vhalf"
 set tref = "$&period_ref"
 set sref = "$&sref"
 meas tran ta when v(ph0)=$vh rise=1 td=1.5u
-meas tran tb when v(ph0)=$vh rise=5 td=1.5u
-let f1 = 4 / (tb - ta)
-let d1 = -0.3
+meas tran tb when v(ph0)=$vh rise=3 td=1.5u
+let f1 = 2 / (tb - ta)
+let d1 = 0
 let d2 = d1 + (1 / period_ref - f1) / 6e6
 set f1 = "$&f1"
 set d1 = "$&d1"
 set d2 = "$&d2"
 alter vdiff dc = $d2
-tran 1n 3.5u
+tran 1n 4u
 meas tran ta when v(ph0)=$vh rise=1 td=1.5u
 meas tran tb when v(ph0)=$vh rise=5 td=1.5u
 let f2 = 4 / (tb - ta)
 let d3 = $d2 + (1 / $tref - f2) * ($d2 - $d1) / (f2 - $f1)
 set d3 = "$&d3"
 alter vdiff dc = $d3
-tran 1n 3.5u
+tran 1n 4u
 set ringplot = $curplot
 meas tran ta when v(ph0)=$vh rise=1 td=1.5u
 meas tran tb when v(ph0)=$vh rise=5 td=1.5u
@@ -138,14 +140,14 @@ set vp = "$&vpavg"
 set vn = "$&vnavg"
 
 * switching point at the running rails
-alter vstp dc = $vp
-alter vstn dc = $vn
-alter vhdrset dc = $vp
-alter vftr dc = $vn
+alter vrailp dc = $vp
+alter vrailn dc = $vn
+alter vheaderset dc = $vp
+alter vfooter dc = $vn
 op
-let vmsw = v(msw)
-let iheader = vhdr#branch
-set vm = "$&vmsw"
+let vswitch = v(switchpoint)
+let iheader = vheader#branch
+set vm = "$&vswitch"
 set iheader = "$&iheader"
 alter vmid dc = $vm
 
@@ -158,37 +160,49 @@ set srise = "$&srise"
 set sfall = "$&sfall"
 
 * node noise, header noise between the loop bandwidth and half the ring frequency, detector kT/C
+* The save list would leave .noise with no vectors, so it is dropped first.
 delete all
 noise v(node) vmid dec 20 1k 10g
 let vnode = onoise_total
 set vnode = "$&vnode"
+let fring = 1 / $period
 let fhalf = 0.5 / $period
+set fr = "$&fring"
 set fh = "$&fhalf"
-noise v(header_ua) vhdrset dec 20 50k $fh
+noise v(header_ua) vheaderset dec 20 50k $fh
 let iheader_noise = onoise_total * 1e-6
 set inoise = "$&iheader_noise"
 noise v(pp,pn) vfa dec 20 1k 10g
 let vdet = onoise_total
+set vdet = "$&vdet"
 
-* A period is 8 stage transitions with independent noise, half rising and half falling.
-* Header noise moves the ring frequency in proportion (f ~ I), the detector's sampled kT/C, doubled
-* for the reset, reaches the period at most once (loop gain up to 1), the three add in quadrature.
-let ring_var = 4 * $vnode^2 * (1 / $srise^2 + 1 / $sfall^2)
+* node noise above the ring frequency alone, for comparison, because slower noise moves a node's
+* rising and falling crossings in opposite directions and mostly leaves the period alone
+noise v(node) vmid dec 20 $fr 10g
+let vfast = onoise_total
+
+* sigma_T^2 = 8 (vnode / slope)^2 over rising and falling edges + (T sigma_I / I)^2 with f ~ I
+* + 2 vdet^2 (Cref's kT/C, reset and sample) over the RC slope, passed once by a loop gain up to 1
+let ring_var = 4 * $vnode^2 * (1 / ($srise)^2 + 1 / ($sfall)^2)
 let header_var = ($period * $inoise / $iheader)^2
-let detector_var = 2 * vdet^2 / $sref^2
-let period_jitter = sqrt(ring_var + header_var + detector_var)
+let detector_var = 2 * $vdet^2 / ($sref)^2
+let period_jitter_pct = 100 * sqrt(ring_var + header_var + detector_var) / $period
 
 let ring_jitter_ps = sqrt(ring_var) * 1e12
+let ring_fast_jitter_ps = ring_jitter_ps * vfast / $vnode
 let header_jitter_ps = sqrt(header_var) * 1e12
 let detector_jitter_ps = sqrt(detector_var) * 1e12
 let period_ns = $period * 1e9
 let reference_ns = $tref * 1e9
 let noise_uv = $vnode * 1e6
+let fast_noise_uv = vfast * 1e6
 let slope_v_per_ns = 0.5 * ($srise - $sfall) * 1e-9
 let switching_point_v = $vm
 let header_ua = $iheader * 1e6
-let detector_noise_uv = vdet * 1e6
-let resistor_noise_check = vdet / sqrt(1.380649e-23 * 300 / 2e-12)
+let header_noise_na = $inoise * 1e9
+let detector_noise_uv = $vdet * 1e6
+let resistor_noise_ratio = $vdet / sqrt(1.380649e-23 * 300 / 2e-12)
+let period_offset = abs($period / $tref - 1)
 echo "reference_ns = $&reference_ns"
 echo "period_ns = $&period_ns"
 echo "control_v = $d3"
@@ -196,14 +210,29 @@ echo "vregp_v = $vp"
 echo "vregn_v = $vn"
 echo "switching_point_v = $&switching_point_v"
 echo "header_ua = $&header_ua"
+echo "header_noise_na = $&header_noise_na"
 echo "noise_uv = $&noise_uv"
+echo "fast_noise_uv = $&fast_noise_uv"
 echo "slope_v_per_ns = $&slope_v_per_ns"
 echo "detector_noise_uv = $&detector_noise_uv"
-echo "resistor_noise_check = $&resistor_noise_check"
+echo "resistor_noise_ratio = $&resistor_noise_ratio"
 echo "ring_jitter_ps = $&ring_jitter_ps"
+echo "ring_fast_jitter_ps = $&ring_fast_jitter_ps"
 echo "header_jitter_ps = $&header_jitter_ps"
 echo "detector_jitter_ps = $&detector_jitter_ps"
-let period_jitter_pct = 100 * period_jitter / $period
-echo "period_jitter_pct = $&period_jitter_pct"
+
+* no figure unless the ring sits on the reference period and the kit resistors make noise
+if period_offset gt 0.05
+  echo "Error: ring period $&period_ns ns is off the reference $&reference_ns ns"
+else
+  if resistor_noise_ratio lt 0.5
+    echo "Error: res_high_po gives no thermal noise in .noise"
+  else
+    echo "period_jitter_pct = $&period_jitter_pct"
+  end
+end
+
+* CPU time for the record
+rusage everything
 .endc
 .end

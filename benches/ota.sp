@@ -152,5 +152,8 @@ echo "cm_pm_deg = $&cm_pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "dc_gain_db = $&dc_gain_db"
+
+* CPU time for the record
+rusage everything
 .endc
 .end

@@ -58,5 +58,8 @@ echo "cref_pf = $&cref_pf"
 echo "plate_term_pct = $&plate_term_pct"
 echo "farend_term_pct = $&farend_term_pct"
 echo "net_term_pct = $&net_term_pct"
+
+* CPU time for the record
+rusage everything
 .endc
 .end

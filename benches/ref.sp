@@ -58,6 +58,9 @@ echo "pcas_v = $&vpc"
 echo "vcm_v = $&vc"
 echo "vcmi_v = $&vci"
 echo "supply_ua = $&isupply"
+
+* CPU time for the record
+rusage everything
 .endc
 
 .end

@@ -43,6 +43,9 @@ let tref_ns = 2*0.693147181*rref_kohm*cref_pf
 echo "rref_kohm = $&rref_kohm"
 echo "cref_pf = $&cref_pf"
 echo "tref_ns = $&tref_ns"
+
+* CPU time for the record
+rusage everything
 .endc
 
 .end

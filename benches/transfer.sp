@@ -102,5 +102,8 @@ if abs(vd_start_mv) > 5
 else
   echo "transfer start below 5 mV, moved_pct not measured"
 end
+
+* CPU time for the record
+rusage everything
 .endc
 .end

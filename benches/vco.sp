@@ -129,5 +129,8 @@ meas tran tp1 when v(ph0)=$vh rise=1 td=1.5u
 meas tran tp2 when v(ph0)=$vh rise=6 td=1.5u
 let kvco_mhz_per_v = (5 / (tp2 - tp1) - $fminus) / 0.2 / 1e6
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
+
+* CPU time for the record
+rusage everything
 .endc
 .end
