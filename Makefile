@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists seq sim test unit signoff crossings clean
+.PHONY: all netlists seq sim test unit signoff crossings datasheet clean
 
 all: netlists seq
 
@@ -50,6 +50,13 @@ test: clean
 	$(MAKE) unit
 	$(MAKE) signoff
 
+# datasheet figures and CPU times from the last whole signoff run
+RUN_NAME ?= the last whole run of signoff run signoff/bhisti_clock.toml
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/bhisti_clock/spec --config signoff/bhisti_clock.limits.toml \
+	  --config signoff/bhisti_clock.toml --run "$(RUN_NAME)" > doc/datasheet.md
+	$(PYTHON) tools/cpu_times.py build/signoff/bhisti_clock/spec --title "$(RUN_NAME)" > runs/cpu_times.md
+
 # runs outside CI, recorded under runs/crossings/ whatever they print, failures too
 CROSSING_CORNERS := ss_cold_rc_low ss_cold_1v57 ff_hot_1v62 ss_hot sf fs
 CROSSING_BENCHES := ref ota transfer plates driver vco
@@ -60,6 +67,10 @@ crossings: all
 	  signoff sim crossings/bhisti_crossings.toml $$bench --corner $$corner --samples 0 \
 	    > runs/crossings/$${bench}_$${corner}.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_$${corner}.txt"; \
 	done; done
+	@for corner in tt ss_cold ff_hot sf fs; do \
+	  signoff sim crossings/bhisti_crossings.toml vco_slow_ramp --corner $$corner --samples 0 \
+	    > runs/crossings/vco_slow_ramp_$$corner.txt 2>&1 || echo "failed: see runs/crossings/vco_slow_ramp_$$corner.txt"; \
+	done
 	@for bench in ripple_clk ripple_half; do \
 	  signoff sim crossings/bhisti_crossings.toml $$bench --corner tt --samples 0 \
 	    > runs/crossings/$${bench}_tt.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_tt.txt"; \

@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -12,6 +13,7 @@ import clockmeter  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPERATURES = (-40, 27, 125)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_SPINIT = "sky130A/libs.tech/ngspice/spinit"
 
 
 def inline(path):
@@ -21,7 +23,7 @@ def inline(path):
         match = re.match(r"^\.include\s+(\S+)", line, re.I)
         if match:
             lines.append(inline(os.path.normpath(os.path.join(os.path.dirname(path), match.group(1)))))
-        elif not line.lower().startswith(".end") or line.lower().startswith(".endc"):
+        elif line.strip().lower() != ".end":
             lines.append(line)
     return "".join(lines)
 
@@ -52,6 +54,9 @@ def main():
         os.makedirs(run_folder, exist_ok=True)
         with open(os.path.join(run_folder, "run.sp"), "w") as handle:
             handle.write(deck(header, netlist, temperature))
+        # the kit's models need ngspice's HSPICE compatibility mode, which signoff sets only in its own folder
+        shutil.copyfile(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_SPINIT),
+                        os.path.join(run_folder, ".spiceinit"))
         log = open(os.path.join(run_folder, "run.log"), "w")
         runs[temperature] = (run_folder, log, subprocess.Popen(
             ["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT))

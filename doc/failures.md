@@ -28,12 +28,33 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Transfer switches at threshold.** Body effect at VDD/2 brought 4 um lvt transfer switches to threshold at ss, -40 C, and only 64% of the charge moved. They are now 16 um wide (90%).
 
-## Integrator (bhisti_ota)
+## Ring driver and VCO (bhisti_driver, bhisti_vco)
+
+**Restorer stuck at the floor.** At tt with the control at its floor the ring's high level is only 0.57 V, and an lvt NMOS of W=1 could not overcome a PMOS load of L=2. A wider NMOS and a longer PMOS load fixed it.
+
+**Crowbar current and duty at ff, 125 C.** A kit inverter sat directly on the slow edge of the DCVSL latch, drew 46 uA and gave 63% duty. A skewed inverter with a weak PMOS now sits between them.
+
+**Pair in triode at ss, -40 C.** The input pair's cascode had its gate on its own input and left M1 with 20 mV across it. The pair now has no cascode, and the degeneration resistor supplies the output resistance.
+
+**Footer lifted vregn.** A self-cascoded footer lifted vregn to 0.48 V. The footer's cascode is now gated by ncas, and its reference is cascoded too, because at sf with the control at the floor the footer's ratio fell to 1.07 and vregn floated to 0.6 V with the phases stuck.
+
+**Driver headroom at ff, 125 C.** The load diode of the pair's second drain carried no current at full control (40 mV of headroom). That drain now goes to VDD, and the footer reference's cascode is four times wider.
+
+**Still open: the ring stops at fs, 125 C, 1.98 V** with the control at -0.5 V or below, because the lvt PMOS leakage equals the floor current. Ring PMOS at L=1 cured it but widened the spread over the corners, so it was not taken.
+
 
 **Slewing at 12 uA.** A 12 uA OTA could not move a 2 pF sample in 94 ns (52% moved at ss, -40 C). The OTA now draws 27 uA, which moves about 89% of a 210 mV sample in the slot and 96% or more of a 90 to 150 mV one.
+
+**Input common mode left to drift.** With only pseudo-resistors and the plates' stray charge to hold them, the integrator's inputs were still 145 mV above vcmi 90 us after power-up at tt. A switched-capacitor refresh (0.5 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2) brings that to +16.5 mV at tt and +12.5 mV at ss, -40 C. A common-mode current of about 50 nA still flows into the inputs from the detector and pulls vcmi about 29 mV above VDD/2 through its 0.55 Mohm source.
+
+## Whole circuit
+
+**Sequencer flip-flops toggling twice or not at all.** In the first whole-circuit runs det stayed high for two VCO periods or pulsed for a nanosecond, and the loop never settled. The cause was the simulator, not the logic: with steps of up to 1 or 2 ns a kit flip-flop's master and slave landed mid-way through a clock edge, and the trapezoidal rule kept them ringing there until they resolved at random. Tighter charge tolerance, gear integration and extracted kit cells did not cure it at 0.5 to 2 ns. The whole-circuit benches now limit the step to 0.3 ns and use KLU, which costs about 9 CPU minutes for 40 us.
 
 ## Benches
 
 **Measures evaluated twice.** Lines `.meas tran NAME param=...` outside the control block were evaluated again after the control block's transient, and the second pass failed in every run. The whole-circuit benches now measure and compute inside the control block.
+
+**Temperature sweep decks broken.** The sweep's own decks dropped every `.ends` with the final `.end`, and ran without the kit's HSPICE compatibility mode, which signoff sets only in its own run folder. The sweep now keeps `.ends` and copies the kit's spinit into each deck's folder.
 
 **Coincident source edges.** Stand-in pulse sources with edges at the same instant stopped the transfer bench with "timestep too small". The CMFB clocks now lag by 1 ns, as they do from their own gates.
