@@ -58,25 +58,22 @@ datasheet:
 	$(PYTHON) tools/cpu_times.py build/signoff/bhisti_clock/spec --title "$(RUN_NAME)" > runs/cpu_times.md
 
 # runs outside CI, recorded under runs/crossings/ whatever they print, failures too
-CROSSING_CORNERS := ss_cold_rc_low ss_cold_1v57 ff_hot_1v62 ss_hot sf fs
-CROSSING_BENCHES := ref ota transfer plates driver vco
+CROSSING_CORNERS := ss_cold_rc_low,ss_cold_1v57,ff_hot_1v62,ss_hot,sf,fs
+CROSSING_BENCHES := ota transfer plates driver vco
 crossings: all
 	@mkdir -p runs/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  echo "== $$bench $$corner"; \
-	  signoff sim crossings/bhisti_crossings.toml $$bench --corner $$corner --samples 0 \
-	    > runs/crossings/$${bench}_$${corner}.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_$${corner}.txt"; \
-	done; done
-	@for corner in tt ss_cold ff_hot sf fs; do \
-	  signoff sim crossings/bhisti_crossings.toml vco_slow_ramp --corner $$corner --samples 0 \
-	    > runs/crossings/vco_slow_ramp_$$corner.txt 2>&1 || echo "failed: see runs/crossings/vco_slow_ramp_$$corner.txt"; \
+	signoff sim crossings/bhisti_crossings.toml ref --corner $(CROSSING_CORNERS) --samples 0 --at ramp_us=10,1000 \
+	  --out build/signoff/crossings.ref > runs/crossings/ref.txt 2>&1 || echo "failed: see runs/crossings/ref.txt"
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/bhisti_crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    --out build/signoff/crossings.$$bench > runs/crossings/$$bench.txt 2>&1 || echo "failed: see runs/crossings/$$bench.txt"; \
 	done
-	@for bench in ripple_clk ripple_half; do \
-	  signoff sim crossings/bhisti_crossings.toml $$bench --corner tt --samples 0 \
-	    > runs/crossings/$${bench}_tt.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_tt.txt"; \
-	done
+	signoff sim crossings/bhisti_crossings.toml vco_slow_ramp --corner tt,ss_cold,ff_hot,sf,fs --samples 0 \
+	  --out build/signoff/crossings.vco_slow_ramp > runs/crossings/vco_slow_ramp.txt 2>&1 || echo "failed: see runs/crossings/vco_slow_ramp.txt"
+	signoff sim crossings/bhisti_crossings.toml ripple_clk ripple_half --corner tt --samples 0 \
+	  --out build/signoff/crossings.ripple > runs/crossings/ripple.txt 2>&1 || echo "failed: see runs/crossings/ripple.txt"
 	signoff sim crossings/bhisti_crossings.toml lock_slow_ramp --corner tt --samples 0 \
-	  > runs/crossings/lock_slow_ramp_tt.txt 2>&1 || echo "failed: see runs/crossings/lock_slow_ramp_tt.txt"
+	  --out build/signoff/crossings.lock_slow_ramp > runs/crossings/lock_slow_ramp.txt 2>&1 || echo "failed: see runs/crossings/lock_slow_ramp.txt"
 
 clean:
 	rm -rf build

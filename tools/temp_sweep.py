@@ -80,7 +80,9 @@ def main():
     for temperature, frequency in frequencies.items():
         label = f"m{-temperature}" if temperature < 0 else str(temperature)
         print(f"freq_{label}c_mhz = {frequency:.6g}")
-    print(f"drift_pct = {clockmeter.temperature_drift(frequencies):.6g}")
+    drift = clockmeter.temperature_drift(frequencies)
+    print(f"signed_drift_pct = {drift:.6g}")
+    print(f"drift_pct = {abs(drift):.6g}")
     return 0
 
 

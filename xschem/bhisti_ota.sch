@@ -230,43 +230,3 @@ C {devices/capa.sym} 1100 1300 0 0 {name=CWF2 m=1 value=3f footprint=1206 device
 C {devices/lab_pin.sym} 1100 1270 0 1 {name=l131 lab=f2}
 C {devices/lab_pin.sym} 1100 1330 0 1 {name=l132 lab=VSS}
 T {wire estimate, folding node} 1160 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=CRP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1270 0 1 {name=l133 lab=rp}
-C {devices/lab_pin.sym} 1500 1330 0 1 {name=l134 lab=VSS}
-T {input CM refresh, 0.5 pF, about 4 us at 4 MHz} 1560 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1300 0 0 {name=CRN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1270 0 1 {name=l135 lab=rn}
-C {devices/lab_pin.sym} 1900 1330 0 1 {name=l136 lab=VSS}
-T {input CM refresh, 0.5 pF, about 4 us at 4 MHz} 1960 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1300 0 0 {name=MRVP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1270 0 1 {name=l137 lab=rp}
-C {devices/lab_pin.sym} 2320 1330 0 1 {name=l138 lab=vcmi}
-C {devices/lab_pin.sym} 2280 1300 0 0 {name=l139 lab=cm1}
-C {devices/lab_pin.sym} 2320 1300 0 1 {name=l140 lab=VSS}
-T {lvt passes VDD/2 at ss, -40 C; L=0.35 for leakage at ff, 125 C} 2360 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=MRIP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 1470 0 1 {name=l141 lab=inp}
-C {devices/lab_pin.sym} 320 1530 0 1 {name=l142 lab=rp}
-C {devices/lab_pin.sym} 280 1500 0 0 {name=l143 lab=cm2}
-C {devices/lab_pin.sym} 320 1500 0 1 {name=l144 lab=VSS}
-T {lvt passes VDD/2 at ss, -40 C; L=0.35 for leakage at ff, 125 C; open through the transfer slot} 360 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1500 0 0 {name=MRVN L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1470 0 1 {name=l145 lab=rn}
-C {devices/lab_pin.sym} 720 1530 0 1 {name=l146 lab=vcmi}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=l147 lab=cm1}
-C {devices/lab_pin.sym} 720 1500 0 1 {name=l148 lab=VSS}
-T {lvt passes VDD/2 at ss, -40 C; L=0.35 for leakage at ff, 125 C} 760 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1500 0 0 {name=MRIN L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1470 0 1 {name=l149 lab=inn}
-C {devices/lab_pin.sym} 1120 1530 0 1 {name=l150 lab=rn}
-C {devices/lab_pin.sym} 1080 1500 0 0 {name=l151 lab=cm2}
-C {devices/lab_pin.sym} 1120 1500 0 1 {name=l152 lab=VSS}
-T {lvt passes VDD/2 at ss, -40 C; L=0.35 for leakage at ff, 125 C; open through the transfer slot} 1160 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=CHL model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1470 0 1 {name=l153 lab=vcmi}
-C {devices/lab_pin.sym} 1500 1530 0 1 {name=l154 lab=VSS}
-T {vcmi hold, 1 pF to each rail so it follows VDD/2} 1560 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1500 0 0 {name=CHH model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1470 0 1 {name=l155 lab=vcmi}
-C {devices/lab_pin.sym} 1900 1530 0 1 {name=l156 lab=VDD}
-T {vcmi hold, 1 pF to each rail so it follows VDD/2} 1960 1440 0 0 0.2 0.2 {}

@@ -45,7 +45,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Slewing at 12 uA.** A 12 uA OTA could not move a 2 pF sample in 94 ns (52% moved at ss, -40 C). The OTA now draws 27 uA, which moves about 89% of a 210 mV sample in the slot and 96% or more of a 90 to 150 mV one.
 
-**Input common mode left to drift.** With only pseudo-resistors and the plates' stray charge to hold them, the integrator's inputs were still 145 mV above vcmi 90 us after power-up at tt. A switched-capacitor refresh (0.5 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2) brings that to +16.5 mV at tt and +12.5 mV at ss, -40 C. A common-mode current of about 50 nA still flows into the inputs from the detector and pulls vcmi about 29 mV above VDD/2 through its 0.55 Mohm source.
+**Input common mode left to drift.** With only pseudo-resistors and the plates' stray charge to hold them, the integrator's inputs are still 119 to 145 mV above vcmi 90 us after power-up. A switched-capacitor refresh (0.5 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2) brought that to +16.5 mV at tt and +12.5 mV at ss, -40 C in the lock bench. With the refresh in place, though, the whole-circuit tone bench at tt showed excursions of several detector cycles during the ground tone (45% peak) that the runs without it did not show, and the line bench at ff_hot read -4%. The refresh was taken out of this release until that is understood. A common-mode current of about 50 nA into the inputs, from the detector, also remains to be found; with the refresh it pulled vcmi about 29 mV above VDD/2 through its 0.55 Mohm source.
 
 ## Whole circuit
 

@@ -1,0 +1,18 @@
+# Runs outside CI
+
+Each file holds what `signoff sim` printed for one bench over the corners of crossings/bhisti_crossings.toml, with the commands of `make crossings`, failures included. Every run is on schematics, with one ngspice thread a run and no mismatch.
+
+| File | Bench | Corners |
+|---|---|---|
+| ref.txt | reference start-up, 10 us and 1 ms ramps | ss_cold_rc_low, ss_cold_1v57, ff_hot_1v62, ss_hot, sf, fs |
+| ota.txt | integrator loop margins | the same six |
+| transfer.txt | charge moved in the transfer slot | the same six |
+| plates.txt | plate and far-end terms | the same six |
+| driver.txt | driver headroom and header tone | the same six |
+| vco.txt | ring range, latched and ramp start | the same six |
+| vco_slow_ramp.txt | ring start from a 1 ms supply ramp | tt, ss_cold, ff_hot, sf, fs |
+| ripple.txt | whole circuit under a CPU load in step with clk_out, and with half of it | tt |
+
+The corner names read as follows: ss_cold_rc_low is ss, -40 C, 1.62 V with low R and C; ss_cold_1v57 is ss, -40 C at the tone's trough of 1.57 V with high R and C; ff_hot_1v62 is ff, 125 C, 1.62 V with high R and C; ss_hot is ss, 125 C, 1.62 V; sf and fs are at 27 C and 1.8 V.
+
+The whole-circuit start-up from a 1 ms ramp (bench lock_slow_ramp) has not been run. At the 0.3 ns step limit that the kit flip-flops need, 1.08 ms of the whole circuit costs about three and a half CPU hours, which did not fit this release. The ring's own start from a 1 ms ramp is covered by vco_slow_ramp.txt.
