@@ -28,3 +28,15 @@ def test_missing_folder_fails(tmp_path):
         cpu_times.table(str(tmp_path / "nothing"), "a test")
     with pytest.raises(SystemExit):
         cpu_times.table(str(tmp_path), "a test")
+
+
+def test_conditions_count_and_samples_do_not(tmp_path):
+    write_log(tmp_path / "ref" / "tt_ramp_us_10", 30)
+    write_log(tmp_path / "ref" / "tt_ramp_us_1000", 90)
+    write_log(tmp_path / "accuracy" / "tt", 60)
+    write_log(tmp_path / "accuracy" / "tt_sample_1", 600)
+    (tmp_path / "values.csv").write_text("row,where\n")
+    text = cpu_times.table(str(tmp_path), "a test")
+    assert "| ref | 2.0 | not run |" in text
+    assert "| accuracy | 1.0 | not run |" in text
+    assert "values.csv" not in text

@@ -40,7 +40,44 @@ en high runs the clock. en low holds the sequencer in reset with every detector 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, in the run of `signoff run signoff/bhisti_clock.toml` that CI makes (the run of the final commit in a clean clone, recorded in doc/datasheet.md with every corner and sample). Nothing is drawn or extracted yet, and the real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| frequency_typical | 3.96 min, 4.04 max | 4.01 |  |  | MHz |
+| period_accuracy | -1 min, 1 max | -0.15 | -0.0774 | 0.762 | % |
+| period_accuracy_mismatch | -1 min, 1 max | **-4.326 to 0.01188** |  |  | % |
+| line_regulation | -0.5 min, 0.5 max | -0.124 | 0.132 | -0.339 | % |
+| supply_tone | 1 max | 0.501 | 0.632 | **37.3** | % |
+| ground_tone | 1 max | 0.63 | 0.76 | **47.6** | % |
+| power | 150 max | 103 |  |  | uW |
+| startup | 50 max | 0.587 | 2.6 | **78.4** | us |
+| reference_startup | 95 min, 105 max | 100 to 100 | 99.99 to 100 | 100 to 100 | % |
+| ota_phase_margin | 55 min | 88.3 | 100 | 87.4 | deg |
+| cmfb_phase_margin | 45 min | 85.9 | 89.1 | 85.8 | deg |
+| model_agreement | -0.3 min, 0.3 max | not built | not built | not built | % |
+| sequencer_bench | 0 max | not built | not built | not built |  |
+| sequencer_reset | 0 max | not built | not built | not built |  |
+| flow_violations | 0 max | not built | not built | not built |  |
+| setup_slack | 0 min | not built | not built | not built | ns |
+| hold_slack | 0 min | not built | not built | not built | ns |
+| jitter (stretch) | 0.1 max | **0.335** | **0.25** | **0.32** | % |
+| temperature (stretch) | 1 max | **5.88** |  |  | % |
+| lock_reaches_reference | -1 min, 1 max | -0.125 | -0.0946 | 0.269 | % |
+| tone_baseline | -0.05 min, 0.05 max | **-0.262** | **-0.153** | **1.52** | % |
+| plate_balance | -0.2 min, 0.2 max | 0.103 | 0.0815 | 0.131 | % |
+| transfer_charge | 75 min | 97.1 | 96 | 80.4 | % |
+| driver_headroom | 50 min | 82.7 | 65.9 | 75.7 | mV |
+| vco_latched_start | 1 min | 1 | 1 | 1 |  |
+| vco_ramp_start | 1 min | 1 | 1 | 1 |  |
+| input_common_mode | -25 min, 25 max | **145** | **119** | **126** | mV |
+
+The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles, so they also show the 0.15 to 0.26% alternation between the two detector polarities that the loop leaves when it is locked.
+
+Known limits of this first cut:
+- At ff_hot, and in one of the eight mismatch samples, single detector cycles jump to 6 to 10 MHz and the loop needs several cycles to recover. The whole-circuit benches limit the time step to 0.3 ns because the kit flip-flops stepped over their clock edges at longer steps. At ff_hot a 16 us run still missed one toggle at 0.3 ns and none at 0.15 ns, so these misses may be the simulator's, but that is not proven for every run.
+- CPU ripple in step with clk_out shifts the locked frequency (+1.35% for 100 mVpp at clk_out, +0.95% at half of it, runs/crossings/ripple_clk_tt.txt and ripple_half_tt.txt).
+- The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.25 to 0.34% (stretch row jitter), dominated by the driver's header current noise.
 
 ## Using it
 
