@@ -70,8 +70,10 @@ crossings: all
 	done
 	signoff sim crossings/bhisti_crossings.toml vco_slow_ramp --corner tt,ss_cold,ff_hot,sf,fs --samples 0 \
 	  --out build/signoff/crossings.vco_slow_ramp > runs/crossings/vco_slow_ramp.txt 2>&1 || echo "failed: see runs/crossings/vco_slow_ramp.txt"
-	signoff sim crossings/bhisti_crossings.toml ripple_clk ripple_half --corner tt --samples 0 \
-	  --out build/signoff/crossings.ripple > runs/crossings/ripple.txt 2>&1 || echo "failed: see runs/crossings/ripple.txt"
+	@for bench in ripple_clk ripple_half; do \
+	  signoff sim crossings/bhisti_crossings.toml $$bench --corner tt --samples 0 \
+	    --out build/signoff/crossings.$$bench > runs/crossings/$${bench}_tt.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_tt.txt"; \
+	done
 	signoff sim crossings/bhisti_crossings.toml lock_slow_ramp --corner tt --samples 0 \
 	  --out build/signoff/crossings.lock_slow_ramp > runs/crossings/lock_slow_ramp.txt 2>&1 || echo "failed: see runs/crossings/lock_slow_ramp.txt"
 

@@ -30,7 +30,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R4
      - Transfer switches at the virtual ground had no gate drive at ss, -40 C, 1.62 V, so the loop gain collapsed.
      - high
-     - nfet_01v8_lvt transfer switches, 16 um wide, with the input common mode at VDD/2 (see C1). At ss, -40 C, 1.57 V the switch is still close to threshold because of body effect, so the margin is thin (85% of a 210 mV sample moved).
+     - nfet_01v8_lvt transfer switches, 16 um wide, with the input common mode at VDD/2 (see C1). At ss, -40 C, 1.57 V the switch is still close to threshold because of body effect, so the margin is thin: 94% of the sample moves there, but only 68% at ss, -40 C with low R and C, where the sample is large and the OTA slews (listed).
      - Row transfer_charge (transfer bench at tt, ss_cold and ff_hot). The 1.57 V case is in ``make crossings``.
    * - R5
      - A replica leg that draws its own mismatch makes the reference move with the sample.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - The plates' stray capacitance, left at VDD/2 by the detect window, is connected to the integrator's inputs at every transfer. Any input common mode other than VDD/2 is pulled there within 50 to 100 us, faster than any short bench shows.
      - high
      - vcmi is VDD/2 from a matched resistor divider, so the plates and the pseudo-resistors agree, and the input pair and the transfer switches are designed for VDD/2.
-     - Row input_common_mode (lock bench, input common mode against vcmi over its last 10 us).
+     - Row input_common_mode (lock bench, input common mode against vcmi over its last 10 us). It still misses by 119 to 145 mV after 90 us, because nothing but the pseudo-resistors and the plates holds the inputs while they settle from power-up, so it is listed. A switched-capacitor refresh was tried and taken out again (see the failure log).
    * - C2
      - The start-up row compared the frequency with the same run's last 10 us, so a loop that never locked could pass.
      - high

@@ -11,7 +11,7 @@ Each file holds what `signoff sim` printed for one bench over the corners of cro
 | driver.txt | driver headroom and header tone | the same six |
 | vco.txt | ring range, latched and ramp start | the same six |
 | vco_slow_ramp.txt | ring start from a 1 ms supply ramp | tt, ss_cold, ff_hot, sf, fs |
-| ripple.txt | whole circuit under a CPU load in step with clk_out, and with half of it | tt |
+| ripple_clk_tt.txt, ripple_half_tt.txt | whole circuit under a CPU load in step with clk_out, and with half of it | tt |
 
 The corner names read as follows: ss_cold_rc_low is ss, -40 C, 1.62 V with low R and C; ss_cold_1v57 is ss, -40 C at the tone's trough of 1.57 V with high R and C; ff_hot_1v62 is ff, 125 C, 1.62 V with high R and C; ss_hot is ss, 125 C, 1.62 V; sf and fs are at 27 C and 1.8 V.
 
