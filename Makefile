@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists seq sim test unit signoff crossings datasheet clean
+.PHONY: all netlists seq sim test unit signoff crossings convergence datasheet clean
 
 all: netlists seq
 
@@ -20,7 +20,16 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-seq: build/seq/bhisti_seq.spice
+seq: build/seq/bhisti_seq.spice build/seq/kit_cells.ok
+
+# Every kit cell of the sequencer and the harness must be listed in the configuration, once as an
+# extracted [[cell]] and once in the temperature sweep, or it would run without its parasitics.
+build/seq/kit_cells.ok: build/seq/bhisti_seq.spice benches/harness.inc signoff/bhisti_clock.toml
+	@for cell in $$(grep -oh 'sky130_fd_sc_hd__[a-z0-9_]*' build/seq/bhisti_seq.spice benches/harness.inc | sort -u); do \
+	  [ "$$(grep -o "\"$$cell\"" signoff/bhisti_clock.toml | wc -l)" -ge 2 ] || \
+	    { echo "$$cell is not listed twice in signoff/bhisti_clock.toml"; exit 1; }; \
+	done
+	@touch $@
 
 # sequencer, mapped to sky130_fd_sc_hd and written as SPICE
 build/seq/bhisti_seq.v: rtl/bhisti_seq.sv scripts/synth_seq.tcl
@@ -76,6 +85,20 @@ crossings: all
 	done
 	signoff sim crossings/bhisti_crossings.toml lock_slow_ramp --corner tt --samples 0 \
 	  --out build/signoff/crossings.lock_slow_ramp > runs/crossings/lock_slow_ramp.txt 2>&1 || echo "failed: see runs/crossings/lock_slow_ramp.txt"
+
+# the accuracy and tone decks rerun with the step limit halved, beside the CI decks, at CONVERGE_CORNERS
+CONVERGE_CORNERS ?= tt,ff_hot
+build/convergence/%.sp: benches/%.sp
+	@mkdir -p build/convergence
+	sed -e 's/^tran 0.3n \([0-9.]*u\) 0 0.3n$$/tran 0.15n \1 0 0.15n/' -e 's#^.include harness.inc#.include ../../benches/harness.inc#' $< > $@
+	@grep -q '^tran 0.15n' $@ || { echo "no 0.3 ns step limit to halve in $<"; rm -f $@; exit 1; }
+
+convergence: all build/convergence/accuracy.sp build/convergence/tone.sp
+	@mkdir -p runs/convergence
+	@for bench in accuracy accuracy_half_step tone tone_half_step; do \
+	  signoff sim crossings/bhisti_crossings.toml $$bench --corner $(CONVERGE_CORNERS) --samples 0 \
+	    --out build/signoff/convergence.$$bench > runs/convergence/$$bench.txt 2>&1 || echo "failed: see runs/convergence/$$bench.txt"; \
+	done
 
 clean:
 	rm -rf build

@@ -2,29 +2,31 @@
 
 .include harness.inc
 
-* a 1 us power-up leaves the integrator at mid-range with its common mode settled
+* a 1 us power-up, then the loop locks within a few microseconds
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
 venable enable_src 0 pwl(0 0 1u {vdd})
 
-.save v(clk_out) v(vss_ip) v(supply) i(vsupply) i(vreplica_r) i(vreplica_c)
+.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) i(vsupply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran 0.5n 40u 0 0.3n
+tran 0.3n 12u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
+let detector = v(xdut.det) - v(vss_ip)
+wrdata det.txt detector
 
 * figures
 meas tran supply_volts find v(supply) at=2u
-meas tran supply_current avg i(vsupply) from=35.5u to=40u
+meas tran supply_current avg i(vsupply) from=6u to=12u
 let threshold_v = supply_volts/2
 let power_uw = -supply_current*supply_volts*1e6
 echo "threshold_v = $&threshold_v"
 echo "power_uw = $&power_uw"
-echo "window_start_us = 35.5"
-echo "window_stop_us = 40"
+echo "window_start_us = 6"
+echo "window_stop_us = 12"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -3,8 +3,9 @@
 .include ../build/seq/bhisti_seq.spice
 .include replica.inc
 
-* A time step of at most 0.3 ns keeps the kit flip-flops from stepping over their own clock edges;
-* with longer steps they toggled twice or not at all. KLU makes the small steps affordable.
+* The kit cells are simulated extracted, with their junctions and wiring. Even so a step
+* above about 0.5 ns can flip a closed latch when its D input moves (a missed divider
+* toggle at 0.6 ns); 0.3 ns agrees with 0.15 ns, and KLU keeps the small steps affordable.
 .option klu
 
 renable enable_src enable_in 1k

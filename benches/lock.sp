@@ -7,25 +7,27 @@ rsupply supply vdd_ip 2
 rground vss_ip 0 2
 venable enable_src 0 pwl(0 0 10u {vdd})
 
-.save v(clk_out) v(vss_ip) v(supply) v(xdut.inp) v(xdut.inn) v(xdut.vcmi) i(vreplica_r) i(vreplica_c)
+.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) v(xdut.inp) v(xdut.inn) v(xdut.vcmi) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran 0.5n 90u 0 0.3n
+tran 0.3n 40u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
+let detector = v(xdut.det) - v(vss_ip)
+wrdata det.txt detector
 
 * figures
-meas tran supply_volts find v(supply) at=89u
+meas tran supply_volts find v(supply) at=39u
 let threshold_v = supply_volts/2
-meas tran input_p avg v(xdut.inp) from=80u to=90u
-meas tran input_n avg v(xdut.inn) from=80u to=90u
-meas tran input_ref avg v(xdut.vcmi) from=80u to=90u
+meas tran input_p avg v(xdut.inp) from=30u to=40u
+meas tran input_n avg v(xdut.inn) from=30u to=40u
+meas tran input_ref avg v(xdut.vcmi) from=30u to=40u
 let input_cm_error_mv = 1000*((input_p + input_n)/2 - input_ref)
 echo "input_cm_error_mv = $&input_cm_error_mv"
 echo "threshold_v = $&threshold_v"
 echo "ramp_end_us = 10"
-echo "stop_us = 90"
+echo "stop_us = 40"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -7,13 +7,15 @@ rsupply supply vdd_ip 2
 rground vss_ip 0 2
 venable enable_src 0 pwl(0 0 1000u {vdd})
 
-.save v(clk_out) v(vss_ip) v(supply) v(xdut.inp) v(xdut.inn) v(xdut.vcmi) i(vreplica_r) i(vreplica_c)
+.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) v(xdut.inp) v(xdut.inn) v(xdut.vcmi) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
 tran 0.5n 1080u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
+let detector = v(xdut.det) - v(vss_ip)
+wrdata det.txt detector
 
 * figures
 meas tran supply_volts find v(supply) at=1079u

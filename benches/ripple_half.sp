@@ -15,13 +15,15 @@ ccpu_filter cpu_phase 0 1p
 bcpu_drive cpu_drive 0 v = (time > 5u) && (v(xdut.det, vss_ip) > 0.9) ? 1 : 0
 bcpu vdd_ip vss_ip i = 25m*v(cpu_phase)
 
-.save v(clk_out) v(vss_ip) v(vdd_ip) v(supply) i(vsupply) i(vreplica_r) i(vreplica_c)
+.save v(xdut.det) v(clk_out) v(vss_ip) v(vdd_ip) v(supply) i(vsupply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
 tran 0.5n 40u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
+let detector = v(xdut.det) - v(vss_ip)
+wrdata det.txt detector
 
 * figures
 meas tran supply_volts find v(supply) at=2u

@@ -2,32 +2,33 @@
 
 .include harness.inc
 
-* two whole tone periods on each rail, zero at both ends
-* a 1 us power-up leaves the integrator at mid-range with its common mode settled
-bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 25u) && (time < 45u) ? 0.05*sin(6.283185307e5*(time - 25u)) : 0)
+* one whole tone period on each rail, zero at both ends, after a 1 us power-up and a settled baseline
+bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 10u) && (time < 20u) ? 0.05*sin(6.283185307e5*(time - 10u)) : 0)
 rsupply supply vdd_ip 2
-bground ground 0 v = ((time > 45u) && (time < 65u) ? 0.05*sin(6.283185307e5*(time - 45u)) : 0)
+bground ground 0 v = ((time > 20u) && (time < 30u) ? 0.05*sin(6.283185307e5*(time - 20u)) : 0)
 rground vss_ip ground 2
 venable enable_src 0 pwl(0 0 1u {vdd})
 
-.save v(clk_out) v(vss_ip) v(supply) i(vreplica_r) i(vreplica_c)
+.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran 0.5n 65u 0 0.3n
+tran 0.3n 30u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
+let detector = v(xdut.det) - v(vss_ip)
+wrdata det.txt detector
 
 * figures
 meas tran supply_volts find v(supply) at=2u
 let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
-echo "base_start_us = 20"
-echo "base_stop_us = 25"
-echo "vdd_start_us = 25"
-echo "vdd_stop_us = 45"
-echo "gnd_start_us = 45"
-echo "gnd_stop_us = 65"
+echo "base_start_us = 6"
+echo "base_stop_us = 10"
+echo "vdd_start_us = 10"
+echo "vdd_stop_us = 20"
+echo "gnd_start_us = 20"
+echo "gnd_stop_us = 30"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

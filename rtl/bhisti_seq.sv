@@ -1,9 +1,10 @@
 // Phase sequencer for the period detector and the integrator's CMFB.
-// A toggle flip-flop on ph0 splits each detector cycle into a detect period and
-// a transfer and reset period. Each output edge comes from its own ph edge, so
-// the 45 degree phase spacing gives break-before-make with no delay cells.
-// en low clears the sequencer with every detector switch open, and we leave
-// reset on a ph0 edge so that the first period is transfer and reset.
+// The ring's phases are decoded into four 90 degree windows that never overlap,
+// and every state bit lives in a latch that is open in one window only. Each
+// loop through the logic crosses two latches open in different windows, so no
+// loop is transparent at any instant and no edge can race through it.
+// en low clears every latch with all detector switches open; the first period
+// after en is a reset alone, so a charge left on Cref is never transferred.
 
 module bhisti_seq (
     input  logic       en,
@@ -23,36 +24,63 @@ module bhisti_seq (
     output logic       clk_out
 );
 
+  logic window_detect;   // 0 to 90 deg
+  logic window_run;      // 90 to 180 deg
+  logic window_divide;   // 180 to 270 deg
+  logic window_polarity; // 225 to 315 deg
   logic run;
+  logic armed;
   logic detect;
-  logic pol_state;
+  logic divided;
+  logic polarity;
+  logic polarity_held;
   logic clock_enable;
   logic gated_clock;
   logic [5:0] drive;
   logic [5:0] drive_true;
   logic [5:0] drive_comp;
 
-  // start on a ph0 edge
-  always_ff @(posedge ph[0] or negedge en)
-    if (!en) run <= 1'b0;
-    else     run <= 1'b1;
+  // Windows from rising phase edges. They are kit cells so that synthesis
+  // cannot merge a latch gate with other logic and give it a hazard.
+  sky130_fd_sc_hd__and2b_1 u_window_detect   (.A_N(ph[2]), .B(ph[0]), .X(window_detect));
+  sky130_fd_sc_hd__and2b_1 u_window_run      (.A_N(ph[4]), .B(ph[2]), .X(window_run));
+  sky130_fd_sc_hd__and2b_1 u_window_divide   (.A_N(ph[6]), .B(ph[4]), .X(window_divide));
+  sky130_fd_sc_hd__and2b_1 u_window_polarity (.A_N(ph[7]), .B(ph[5]), .X(window_polarity));
 
-  // Divide by two. The flip-flop holds det itself (the inverse of the divider
-  // phase), so both window edges leave one Q pin through one buffer.
-  always_ff @(posedge ph[0] or negedge en)
-    if (!en)      detect <= 1'b0;
-    else if (run) detect <= ~detect;
+  // run rises in the window after en, before the reset slot of that period
+  always_latch
+    if (!en)             run = 1'b0;
+    else if (window_run) run = 1'b1;
 
-  // polarity, toggled at 180 degrees of the transfer period
-  always_ff @(posedge ph[4] or negedge en)
-    if (!en)                pol_state <= 1'b0;
-    else if (run & ~detect) pol_state <= ~pol_state;
+  // transfer is armed only after a whole reset slot has passed with run high
+  always_latch
+    if (!en)                armed = 1'b0;
+    else if (window_detect) armed = run;
+
+  // divide by two: detect toggles as its window opens, divided follows at 180 deg
+  always_latch
+    if (!en)                detect = 1'b0;
+    else if (window_detect) detect = run & ~divided;
+
+  always_latch
+    if (!en)                divided = 1'b0;
+    else if (window_divide) divided = detect;
+
+  // Polarity toggles at 225 deg of a transfer period, 45 deg after the
+  // transfer ends, so the crossover never moves while xfer is high.
+  always_latch
+    if (!en)                  polarity = 1'b0;
+    else if (window_polarity) polarity = detect ? polarity_held : ~polarity_held;
+
+  always_latch
+    if (!en)                polarity_held = 1'b0;
+    else if (window_detect) polarity_held = polarity;
 
   // slot decode
   assign drive[5] = detect;
   assign drive[4] = run & ~detect & ph[5] & ~ph[7];
-  assign drive[3] = run & ~detect & ph[1] & ~ph[4];
-  assign drive[2] = pol_state;
+  assign drive[3] = armed & ~detect & ph[1] & ~ph[4];
+  assign drive[2] = polarity;
   assign drive[1] = ph[1] & ~ph[4];
   assign drive[0] = ph[5] & ~ph[0];
 

@@ -27,12 +27,18 @@ def square(edges, high_time, stop, step=1e-9, rise=0.2e-9):
     return times, values
 
 
-def write_run(folder, edges, figures, high_time=100e-9, stop=None):
-    stop = stop if stop is not None else edges[-1] + 200e-9
-    times, values = square(edges, high_time, stop)
-    with open(os.path.join(folder, "clk.txt"), "w") as handle:
+def write_trace(path, times, values):
+    with open(path, "w") as handle:
         for time, value in zip(times, values):
             handle.write(f" {time:.12e}  {value:.6e}\n")
+
+
+def write_run(folder, edges, figures, high_time=100e-9, stop=None, det_edges=None):
+    stop = stop if stop is not None else edges[-1] + 200e-9
+    write_trace(os.path.join(folder, "clk.txt"), *square(edges, high_time, stop))
+    if det_edges is None:
+        det_edges = detector_edges(edges)
+    write_trace(os.path.join(folder, "det.txt"), *square(det_edges, high_time, stop))
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write("Circuit: whole clock\n")
         handle.write(f"threshold_v = {VDD / 2}\n")
@@ -42,6 +48,15 @@ def write_run(folder, edges, figures, high_time=100e-9, stop=None):
 
 def regular(period, count, first=100e-9):
     return [first + index * period for index in range(count)]
+
+
+def detector_edges(edges, lag=0.3e-9):
+    """det rises just after every other clk_out edge, as both leave the same ph0 edge."""
+    return [edge + lag for edge in edges[::2]]
+
+
+def cycles(edges):
+    return meter.detector_cycles(edges, detector_edges(edges))
 
 
 # edges and periods
@@ -64,14 +79,17 @@ def test_mean_period_uses_whole_detector_cycles():
     edges = [0.0]
     for index in range(20):
         edges.append(edges[-1] + (240e-9 if index % 2 == 0 else 260e-9))
-    assert meter.mean_period(edges, 0.0, edges[-1]) == pytest.approx(250e-9, rel=1e-9)
+    period, inside = meter.mean_period(edges, cycles(edges), 0.0, edges[-1])
+    assert period == pytest.approx(250e-9, rel=1e-9)
+    assert len(inside) == 10
     # a window with an odd count of periods drops the last one
-    assert meter.mean_period(edges, 0.0, edges[3]) == pytest.approx(250e-9, rel=1e-9)
+    assert meter.mean_period(edges, cycles(edges), 0.0, edges[3])[0] == pytest.approx(250e-9, rel=1e-9)
 
 
 def test_mean_period_needs_a_cycle():
+    edges = [0.0, 250e-9, 500e-9]
     with pytest.raises(meter.MeasureError):
-        meter.mean_period([0.0, 250e-9], 0.0, 1e-6)
+        meter.mean_period(edges, cycles(edges), 100e-9, 1e-6)
 
 
 def test_period_error_sign():
@@ -92,7 +110,7 @@ def test_one_leg_one_percent_high_moves_the_period_by_half_a_percent():
     reference = 2 * math.log(2) * resistance * capacitance
     edges = regular(crossing, 40)
     figures = {"window_start_us": 0.0, "window_stop_us": 1e6 * edges[-1], "tref_ns": reference * 1e9}
-    result = meter.accuracy(edges, figures)
+    result = meter.accuracy(edges, cycles(edges), figures)
     assert result["period_error_pct"] == pytest.approx(0.5, abs=0.01)
 
 
@@ -119,7 +137,7 @@ def test_line_picks_the_larger_change_with_its_sign(low_period, high_period, exp
         "mid_start_us": edges[21] * 1e6, "mid_stop_us": edges[41] * 1e6,
         "high_start_us": edges[42] * 1e6, "high_stop_us": edges[62] * 1e6,
     }
-    assert meter.line(edges, figures)["line_pct"] == pytest.approx(expected, abs=1e-6)
+    assert meter.line(edges, cycles(edges), figures)["line_pct"] == pytest.approx(expected, abs=1e-6)
 
 
 # settling and deviation
@@ -129,7 +147,7 @@ def test_settle_time_is_the_end_of_the_last_cycle_outside_the_band():
     while edges[-1] < 30e-6:
         period = 300e-9 if edges[-1] < 10e-6 else 250e-9
         edges.append(edges[-1] + period)
-    points = meter.cycle_frequencies(edges)
+    points = meter.cycle_frequencies(edges, cycles(edges))
     settle = meter.settle_time(points, 4e6, 1.0, 2e-6)
     # the first whole 250 ns cycle starts near 10 us
     assert 7.9e-6 < settle < 8.6e-6
@@ -137,7 +155,7 @@ def test_settle_time_is_the_end_of_the_last_cycle_outside_the_band():
 
 def test_settle_time_counts_a_late_start():
     edges = [20e-6 + index * 250e-9 for index in range(80)]
-    points = meter.cycle_frequencies(edges)
+    points = meter.cycle_frequencies(edges, cycles(edges))
     assert meter.settle_time(points, 4e6, 1.0, 10e-6) == pytest.approx(10e-6)
 
 
@@ -151,7 +169,7 @@ def test_lock_reports_error_against_the_reference():
     edges = regular(252.5e-9, 400)
     stop = edges[-1] * 1e6
     figures = {"ramp_end_us": 0.0, "stop_us": stop, "tref_ns": 250.0}
-    result = meter.lock(edges, figures)
+    result = meter.lock(edges, cycles(edges), figures)
     assert result["final_error_pct"] == pytest.approx(1.0, abs=1e-6)
     assert result["final_freq_mhz"] == pytest.approx(1e-6 / 252.5e-9)
 
@@ -170,7 +188,7 @@ def test_tone_peak_deviation_in_both_orders(first, second):
         "vdd_start_us": edges[44] * 1e6, "vdd_stop_us": edges[60] * 1e6,
         "gnd_start_us": edges[64] * 1e6, "gnd_stop_us": edges[80] * 1e6,
     }
-    result = meter.tone(edges, figures)
+    result = meter.tone(edges, cycles(edges), figures)
     assert result["vdd_tone_pct"] == pytest.approx(abs(first - 1) * 100, rel=1e-6)
     assert result["gnd_tone_pct"] == pytest.approx(abs(second - 1) * 100, rel=1e-6)
     assert result["baseline_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -237,3 +255,92 @@ def test_temperature_drift_needs_the_nominal_run():
         meter.temperature_drift({-40: 4.0, 125: 4.1})
     with pytest.raises(meter.MeasureError):
         meter.temperature_drift({27: 4.0})
+
+
+# detector cycles
+
+def test_a_missed_toggle_is_one_bad_cycle():
+    edges = regular(250e-9, 41)
+    det = detector_edges(edges)
+    del det[7]
+    found = meter.detector_cycles(edges, det)
+    assert meter.bad_cycles(found) == 1
+    assert meter.bad_cycles(cycles(edges)) == 0
+
+
+def test_a_doubled_toggle_is_two_bad_cycles():
+    edges = regular(250e-9, 41)
+    det = sorted(detector_edges(edges) + [edges[9] + 0.3e-9])
+    assert meter.bad_cycles(meter.detector_cycles(edges, det)) == 2
+
+
+def test_a_det_edge_away_from_clk_out_fails():
+    edges = regular(250e-9, 41)
+    det = detector_edges(edges)
+    det[5] += 100e-9
+    with pytest.raises(meter.MeasureError):
+        meter.detector_cycles(edges, det)
+
+
+def test_odd_windows_are_trimmed_to_an_even_count():
+    # detector cycles alternate 498 and 502 ns; nine cycles would read 0.09% long
+    edges = [100e-9]
+    for index in range(40):
+        edges.append(edges[-1] + (249e-9 if (index // 2) % 2 == 0 else 251e-9))
+    stop = edges[18] * 1e6
+    figures = {"window_start_us": edges[0] * 1e6, "window_stop_us": stop, "tref_ns": 250.0}
+    result = meter.accuracy(edges, cycles(edges), figures)
+    assert result["window_cycles"] == 8
+    assert result["period_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift, expected", [(10e-9, 2.0), (-10e-9, -2.0)])
+def test_displaced_edges_show_in_the_worst_cycle(shift, expected):
+    # the cycle before edge 20 moves by twice as much as the two after it
+    edges = regular(250e-9, 41)
+    edges[20] += shift
+    edges[22] += shift / 2
+    figures = {"window_start_us": 0.0, "window_stop_us": edges[-1] * 1e6, "tref_ns": 250.0}
+    result = meter.accuracy(edges, cycles(edges), figures)
+    assert result["period_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["worst_cycle_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_a_runt_on_clk_out_fails(tmp_path):
+    edges = regular(250e-9, 60)
+    figures = {"window_start_us": 1.0, "window_stop_us": 14.0, "tref_ns": 250.0}
+    write_run(tmp_path, edges, figures)
+    times, values = meter.read_trace(str(tmp_path / "clk.txt"))
+    # a 2 ns pulse in the middle of a low phase
+    start = edges[30] + 150e-9
+    values = [VDD if start <= time < start + 2e-9 else value for time, value in zip(times, values)]
+    write_trace(str(tmp_path / "clk.txt"), times, values)
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+
+
+def test_bad_cycles_from_files(tmp_path):
+    edges = regular(250e-9, 60)
+    det = detector_edges(edges)
+    del det[12]
+    figures = {"window_start_us": 1.0, "window_stop_us": 14.0, "tref_ns": 250.0}
+    write_run(tmp_path, edges, figures, det_edges=det)
+    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 1
+
+
+def test_missing_det_trace_fails(tmp_path):
+    write_run(tmp_path, regular(250e-9, 60), {"window_start_us": 1.0, "window_stop_us": 14.0,
+                                              "tref_ns": 250.0})
+    os.remove(tmp_path / "det.txt")
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+
+
+def test_lock_settling_inside_the_final_window_fails():
+    edges = [0.0]
+    while edges[-1] < 30e-6:
+        period = 300e-9 if edges[-1] < 25e-6 else 250e-9
+        edges.append(edges[-1] + period)
+    figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "tref_ns": 250.0}
+    with pytest.raises(meter.MeasureError):
+        meter.lock(edges, cycles(edges), figures)

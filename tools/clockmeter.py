@@ -8,6 +8,7 @@ import re
 import sys
 
 DETECTOR_PERIODS = 2
+MIN_PULSE = 5e-9
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -79,28 +80,72 @@ def rising_edges(times, values, level):
     return edges
 
 
+def falling_edges(times, values, level):
+    return rising_edges(times, [-value for value in values], -level)
+
+
+def check_pulses(rising, falling, start, stop, least=MIN_PULSE):
+    """Fail on any high or low pulse of clk_out narrower than least between start and stop."""
+    merged = sorted([(edge, 1) for edge in rising if start <= edge <= stop]
+                    + [(edge, 0) for edge in falling if start <= edge <= stop])
+    for (before, kind), (after, next_kind) in zip(merged, merged[1:]):
+        if kind == next_kind:
+            raise MeasureError(f"two {'rising' if kind else 'falling'} edges in a row at {after * 1e6:.4f} us")
+        if after - before < least:
+            raise MeasureError(
+                f"clk_out pulse of {(after - before) * 1e9:.2f} ns at {before * 1e6:.4f} us")
+
+
 def edges_between(edges, start, stop):
     return [edge for edge in edges if start <= edge <= stop]
 
 
-def mean_period(edges, start, stop, group=DETECTOR_PERIODS):
-    """Mean period over the whole detector cycles that lie between start and stop."""
-    inside = edges_between(edges, start, stop)
-    cycles = (len(inside) - 1) // group
-    if cycles < 1:
+def detector_cycles(clk_edges, det_edges):
+    """(first, last) clk_out edge indices of each detector cycle.
+
+    Both det and clk_out leave the ring's ph0 edge, so each det edge is paired
+    with the nearest clk_out edge; a det edge with none near it is an error.
+    """
+    if len(clk_edges) < 2:
+        raise MeasureError("clk_out has fewer than two rising edges")
+    indices = []
+    for edge in det_edges:
+        nearest = min(range(len(clk_edges)), key=lambda index: abs(clk_edges[index] - edge))
+        if nearest + 1 < len(clk_edges):
+            local = clk_edges[nearest + 1] - clk_edges[nearest]
+        else:
+            local = clk_edges[nearest] - clk_edges[nearest - 1]
+        if abs(clk_edges[nearest] - edge) > local / 4:
+            raise MeasureError(f"det edge at {edge * 1e6:.4f} us has no clk_out edge near it")
+        indices.append(nearest)
+    return list(zip(indices, indices[1:]))
+
+
+def bad_cycles(cycles):
+    """Detector cycles that do not hold exactly two clk_out periods."""
+    return sum(1 for first, last in cycles if last - first != DETECTOR_PERIODS)
+
+
+def window_cycles(edges, cycles, start, stop):
+    return [(first, last) for first, last in cycles if edges[first] >= start and edges[last] <= stop]
+
+
+def mean_period(edges, cycles, start, stop, even=False):
+    """Mean clk_out period over the whole detector cycles between start and stop."""
+    inside = window_cycles(edges, cycles, start, stop)
+    if even and len(inside) % 2:
+        inside = inside[:-1]
+    if not inside:
         raise MeasureError(
-            f"fewer than {group} periods between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
-    count = cycles * group
-    return (inside[count] - inside[0]) / count
+            f"no whole detector cycle between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    first, last = inside[0][0], inside[-1][1]
+    return (edges[last] - edges[first]) / (last - first), inside
 
 
-def cycle_frequencies(edges, group=DETECTOR_PERIODS):
-    """(start, end, frequency) of each detector cycle."""
-    points = []
-    for index in range(group, len(edges), group):
-        begin, end = edges[index - group], edges[index]
-        points.append((begin, end, group / (end - begin)))
-    return points
+def cycle_frequencies(edges, cycles):
+    """(start, end, frequency) of each detector cycle, per clk_out period."""
+    return [(edges[first], edges[last], (last - first) / (edges[last] - edges[first]))
+            for first, last in cycles]
 
 
 def period_error_pct(period, reference):
@@ -146,24 +191,31 @@ def peak_deviation_pct(points, baseline, start, stop):
 
 # bench figures
 
-def accuracy(edges, figures):
+def accuracy(edges, cycles, figures):
     start, stop = need(figures, "window_start_us") * 1e-6, need(figures, "window_stop_us") * 1e-6
     reference = need(figures, "tref_ns") * 1e-9
-    period = mean_period(edges, start, stop)
+    period, inside = mean_period(edges, cycles, start, stop, even=True)
+    worst = signed_worst([period_error_pct((edges[last] - edges[first]) / (last - first), period)
+                          for first, last in inside])
     return {
         "freq_mhz": 1e-6 / period,
         "period_ns": period * 1e9,
         "period_error_pct": period_error_pct(period, reference),
+        "window_cycles": len(inside),
+        "worst_cycle_pct": worst,
+        "bad_cycles": bad_cycles(cycles),
     }
 
 
-def lock(edges, figures):
+def lock(edges, cycles, figures):
     ramp_end = need(figures, "ramp_end_us") * 1e-6
     stop = need(figures, "stop_us") * 1e-6
     reference = need(figures, "tref_ns") * 1e-9
-    final_period = mean_period(edges, stop - 10e-6, stop)
-    points = cycle_frequencies(edges)
+    final_period, _ = mean_period(edges, cycles, stop - 10e-6, stop)
+    points = cycle_frequencies(edges, cycles)
     settle = settle_time(points, 1.0 / final_period, 1.0, ramp_end)
+    if settle > stop - 10e-6 - ramp_end:
+        raise MeasureError("the frequency settles inside the final window, which cannot judge it")
     inside = edges_between(edges, stop - 10e-6, stop)
     if len(inside) < 17:
         raise MeasureError("fewer than 16 periods in the last 10 us")
@@ -174,15 +226,16 @@ def lock(edges, figures):
         "final_freq_mhz": 1e-6 / final_period,
         "final_error_pct": period_error_pct(final_period, reference),
         "drift_pct": 100.0 * (first - last) / last,
+        "bad_cycles": bad_cycles(cycles),
     }
 
 
-def line(edges, figures):
+def line(edges, cycles, figures):
     frequencies = {}
     for label in ("low", "mid", "high"):
         start = need(figures, f"{label}_start_us") * 1e-6
         stop = need(figures, f"{label}_stop_us") * 1e-6
-        frequencies[label] = 1.0 / mean_period(edges, start, stop)
+        frequencies[label] = 1.0 / mean_period(edges, cycles, start, stop, even=True)[0]
     mid = frequencies["mid"]
     changes = [100.0 * (frequencies[label] - mid) / mid for label in ("low", "high")]
     return {
@@ -190,20 +243,22 @@ def line(edges, figures):
         "freq_mid_mhz": mid * 1e-6,
         "freq_high_mhz": frequencies["high"] * 1e-6,
         "line_pct": signed_worst(changes),
+        "bad_cycles": bad_cycles(cycles),
     }
 
 
-def tone(edges, figures):
-    points = cycle_frequencies(edges)
+def tone(edges, cycles, figures):
+    points = cycle_frequencies(edges, cycles)
     base_start = need(figures, "base_start_us") * 1e-6
     base_stop = need(figures, "base_stop_us") * 1e-6
-    baseline = 1.0 / mean_period(edges, base_start, base_stop)
+    baseline = 1.0 / mean_period(edges, cycles, base_start, base_stop, even=True)[0]
     result = {"base_freq_mhz": baseline * 1e-6}
     result["baseline_pct"] = peak_deviation_pct(points, baseline, base_start, base_stop)
     for name in ("vdd", "gnd"):
         start = need(figures, f"{name}_start_us") * 1e-6
         stop = need(figures, f"{name}_stop_us") * 1e-6
         result[f"{name}_tone_pct"] = abs(peak_deviation_pct(points, baseline, start, stop))
+    result["bad_cycles"] = bad_cycles(cycles)
     return result
 
 
@@ -220,15 +275,29 @@ def temperature_drift(frequencies, nominal=27):
 
 BENCHES = {"accuracy": accuracy, "lock": lock, "line": line, "tone": tone}
 
+# the part of each run whose clk_out pulses are judged
+SPANS = {
+    "accuracy": ("window_start_us", "window_stop_us"),
+    "lock": ("ramp_end_us", "stop_us"),
+    "line": ("low_start_us", "high_stop_us"),
+    "tone": ("base_start_us", "gnd_stop_us"),
+}
+
 
 def measure(bench, folder):
     figures = read_figures(os.path.join(folder, "run.log"))
-    times, values = read_trace(os.path.join(folder, "clk.txt"))
     level = need(figures, "threshold_v")
+    times, values = read_trace(os.path.join(folder, "clk.txt"))
     edges = rising_edges(times, values, level)
     if len(edges) < 2 * DETECTOR_PERIODS + 1:
         raise MeasureError(f"clk_out has only {len(edges)} rising edges")
-    return BENCHES[bench](edges, figures)
+    start, stop = (need(figures, name) * 1e-6 for name in SPANS[bench])
+    check_pulses(edges, falling_edges(times, values, level), start, stop)
+    times, values = read_trace(os.path.join(folder, "det.txt"))
+    cycles = detector_cycles(edges, rising_edges(times, values, level))
+    if len(cycles) < 2:
+        raise MeasureError(f"det shows only {len(cycles)} detector cycles")
+    return BENCHES[bench](edges, cycles, figures)
 
 
 def main(argv=None):

@@ -12,7 +12,6 @@ import clockmeter  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPERATURES = (-40, 27, 125)
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_SPINIT = "sky130A/libs.tech/ngspice/spinit"
 
 
@@ -29,13 +28,13 @@ def inline(path):
 
 
 def deck(header, netlist, temperature):
-    kit_cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
     header = re.sub(r"(?im)^\.temp\s+\S+", f".temp {temperature}", header)
     if f".temp {temperature}" not in header:
         raise RuntimeError("the corner's header sets no temperature")
     body = inline(os.path.join(ROOT, "benches", "accuracy.sp"))
     title, _, rest = body.partition("\n")
-    return "\n".join([title, header, f".include {netlist}", f".include {kit_cells}", rest, ".end", ""])
+    # the kit cells come extracted in the netlist, as in every other whole-circuit run
+    return "\n".join([title, header, f".include {netlist}", rest, ".end", ""])
 
 
 def main():

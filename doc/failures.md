@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in. All of them were seen on schematics.
+Each entry is a failure met while building the circuit, with its cause and the fix that went in. All of them were seen on schematics.
 
 ## Reference (bhisti_bias)
 
@@ -49,7 +49,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Whole circuit
 
-**Sequencer flip-flops toggling twice or not at all.** In the first whole-circuit runs det stayed high for two VCO periods or pulsed for a nanosecond, and the loop never settled. The cause was the simulator, not the logic: with steps of up to 1 or 2 ns a kit flip-flop's master and slave landed mid-way through a clock edge, and the trapezoidal rule kept them ringing there until they resolved at random. Tighter charge tolerance, gear integration and extracted kit cells did not cure it at 0.5 to 2 ns. The whole-circuit benches now limit the step to 0.3 ns and use KLU, which costs about 9 CPU minutes for 40 us.
+**Sequencer flip-flops toggling twice or not at all.** In the first whole-circuit runs det stayed high for two VCO periods or pulsed for a nanosecond, and the loop never settled. The cause was the simulator, not the logic: with steps of up to 1 or 2 ns a kit flip-flop's master and slave landed mid-way through a clock edge, and the trapezoidal rule kept them ringing there until they resolved at random. Tighter charge tolerance, gear integration and extracted kit cells did not cure it at 0.5 to 2 ns. The whole-circuit benches now limit the step to 0.3 ns and use KLU, which costs about 9 CPU minutes for 40 us. That fix did not hold: at ff_hot even 0.3 ns let a toggle pass, and the missed or doubled cycles moved the ff_hot figures by several percent.
+
+**Toggle flip-flops race.** The divider fed its own Q back to D through an xor, so while a slow ph0 edge was part-way the master was still open as the slave opened, and a step near that loop's delay let the new state race round. The sequencer now keeps every state bit in a latch that is open in one of four 90 degree windows decoded from rising phase edges, and each loop crosses two latches open in windows that never overlap.
+
+**Closed latch flipped by its own D input.** With the latch sequencer and the kit's cell netlist, a closed latch still lost its state at 0.3 ns steps when the latch it feeds opened and moved its D input, in eight of 29 detector cycles of a 12 us accuracy run at tt. The cell netlist gives the inner nodes gate capacitance alone, so in a 0.3 ns step they follow their neighbours like a DC solution and the bistable can land either way. The kit cells are now simulated extracted (junctions and wiring), and no cycle was missed in 16 us at tt with limits of 0.3 ns or 0.15 ns. At a 0.6 ns limit one toggle was still missed, so the limit stays at 0.3 ns.
 
 ## Benches
 
