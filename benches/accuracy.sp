@@ -25,6 +25,7 @@ let threshold_v = supply_volts/2
 let power_uw = -supply_current*supply_volts*1e6
 echo "threshold_v = $&threshold_v"
 echo "power_uw = $&power_uw"
+echo "ramp_end_us = 1"
 echo "window_start_us = 6"
 echo "window_stop_us = 12"
 

@@ -3,10 +3,13 @@
 .include ../build/seq/bhisti_seq.spice
 .include replica.inc
 
-* The kit cells are simulated extracted, with their junctions and wiring. Even so a step
-* above about 0.5 ns can flip a closed latch when its D input moves (a missed divider
-* toggle at 0.6 ns); 0.3 ns agrees with 0.15 ns, and KLU keeps the small steps affordable.
+* The kit cells are simulated extracted, with their junctions and wiring. The trapezoidal
+* rule rang on a latch's inner nodes when a window edge fell inside one 0.3 ns step and
+* flipped the closed latch with its D input steady (tt, 1.98 V); Gear integration damps
+* that ringing. With Gear, 0.3 ns agrees with 0.15 ns within 0.05% (runs/convergence),
+* and KLU keeps the small steps affordable.
 .option klu
+.option method=gear
 
 renable enable_src enable_in 1k
 xenable enable_in vss_ip vss_ip vdd_ip vdd_ip en sky130_fd_sc_hd__buf_2

@@ -20,6 +20,7 @@ wrdata det.txt detector
 
 * figures
 echo "threshold_v = 0.81"
+echo "ramp_end_us = 1"
 echo "low_start_us = 6"
 echo "low_stop_us = 11"
 echo "mid_start_us = 16"

@@ -33,6 +33,7 @@ let ripple_mvpp = rail_ripple*1000
 let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
 echo "ripple_mvpp = $&ripple_mvpp"
+echo "ramp_end_us = 1"
 echo "window_start_us = 35.5"
 echo "window_stop_us = 40"
 

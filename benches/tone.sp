@@ -23,6 +23,7 @@ wrdata det.txt detector
 meas tran supply_volts find v(supply) at=2u
 let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
+echo "ramp_end_us = 1"
 echo "base_start_us = 6"
 echo "base_stop_us = 10"
 echo "vdd_start_us = 10"

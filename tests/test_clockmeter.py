@@ -42,6 +42,7 @@ def write_run(folder, edges, figures, high_time=100e-9, stop=None, det_edges=Non
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write("Circuit: whole clock\n")
         handle.write(f"threshold_v = {VDD / 2}\n")
+        figures = {"ramp_end_us": 0.0, **figures}
         for name, value in figures.items():
             handle.write(f"{name} = {value}\n")
 
@@ -344,3 +345,36 @@ def test_lock_settling_inside_the_final_window_fails():
     figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "tref_ns": 250.0}
     with pytest.raises(meter.MeasureError):
         meter.lock(edges, cycles(edges), figures)
+
+
+def test_cycles_before_the_supply_ramp_ends_are_not_judged(tmp_path):
+    # a stray det edge at 1.23 us, between clk_out edges, is left out while the ramp runs
+    # to 2 us and fails the run once the ramp ends at 0.5 us
+    edges = regular(250e-9, 60)
+    det = sorted(detector_edges(edges) + [edges[4] + 130e-9])
+    figures = {"window_start_us": 4.0, "window_stop_us": 14.0, "tref_ns": 250.0}
+    write_run(tmp_path, edges, {"ramp_end_us": 2.0, **figures}, det_edges=det)
+    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 0
+    write_run(tmp_path, edges, {"ramp_end_us": 0.5, **figures}, det_edges=det)
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))
+
+
+def test_a_missed_toggle_after_the_ramp_counts(tmp_path):
+    edges = regular(250e-9, 60)
+    det = detector_edges(edges)
+    del det[3]
+    figures = {"window_start_us": 4.0, "window_stop_us": 14.0, "tref_ns": 250.0}
+    write_run(tmp_path, edges, {"ramp_end_us": 0.2, **figures}, det_edges=det)
+    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 1
+    write_run(tmp_path, edges, {"ramp_end_us": 1.7, **figures}, det_edges=det)
+    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 0
+
+
+def test_a_run_without_its_ramp_end_fails(tmp_path):
+    write_run(tmp_path, regular(250e-9, 60), {"window_start_us": 1.0, "window_stop_us": 14.0,
+                                              "tref_ns": 250.0})
+    text = (tmp_path / "run.log").read_text().replace("ramp_end_us = 0.0\n", "")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(meter.MeasureError):
+        meter.measure("accuracy", str(tmp_path))

@@ -293,8 +293,11 @@ def measure(bench, folder):
         raise MeasureError(f"clk_out has only {len(edges)} rising edges")
     start, stop = (need(figures, name) * 1e-6 for name in SPANS[bench])
     check_pulses(edges, falling_edges(times, values, level), start, stop)
+    # below the specified supply, during the power-up ramp, det and clk_out are not judged
+    ramp_end = need(figures, "ramp_end_us") * 1e-6
     times, values = read_trace(os.path.join(folder, "det.txt"))
-    cycles = detector_cycles(edges, rising_edges(times, values, level))
+    det_edges = [edge for edge in rising_edges(times, values, level) if edge >= ramp_end]
+    cycles = detector_cycles(edges, det_edges)
     if len(cycles) < 2:
         raise MeasureError(f"det shows only {len(cycles)} detector cycles")
     return BENCHES[bench](edges, cycles, figures)

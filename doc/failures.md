@@ -55,6 +55,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Closed latch flipped by its own D input.** With the latch sequencer and the kit's cell netlist, a closed latch still lost its state at 0.3 ns steps when the latch it feeds opened and moved its D input, in eight of 29 detector cycles of a 12 us accuracy run at tt. The cell netlist gives the inner nodes gate capacitance alone, so in a 0.3 ns step they follow their neighbours like a DC solution and the bistable can land either way. The kit cells are now simulated extracted (junctions and wiring), and no cycle was missed in 16 us at tt with limits of 0.3 ns or 0.15 ns. At a 0.6 ns limit one toggle was still missed, so the limit stays at 0.3 ns.
 
+**Closed latch flipped as its window closed.** With extracted cells and the trapezoidal rule, the first whole runs at 0.3 ns still held rare bad cycles: one in the 31 us line run at tt (at 27.72 us, 1.98 V), one in eight mismatch samples at tt and one or two in 12 us at ff_hot. At 1.98 V the detect window fell from 1.98 V to 0 V inside one 0.3 ns step, and in the same step the detect latch, closed with its D input steady at 1, fell to 0; the saved nodes rang from step to step with alternating sign, the trapezoidal rule's mark on stiff nodes. The latch then started an extra transfer slot, which moved the ring by 17% for a detector cycle. The whole-circuit benches now integrate with Gear, which damps that ringing: the same three decks ran with no bad cycle, and with Gear 0.3 ns agrees with 0.15 ns within 0.04% at tt and ff_hot (runs/convergence). Setting the truncation-error factor trtol to 1 also removed the bad cycles, at 15 to 40% more CPU time.
+
 ## Benches
 
 **Measures evaluated twice.** Lines `.meas tran NAME param=...` outside the control block were evaluated again after the control block's transient, and the second pass failed in every run. The whole-circuit benches now measure and compute inside the control block.
