@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4). This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. Every run named here is on schematics; the detector and integrator are not drawn yet.
+The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3). This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. Every run named here is on schematics; the detector and integrator are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R6
      - The lock bench ended at the start-up limit, and the tone started before the loop had settled.
      - medium
-     - The lock bench runs 90 us and judges settling against its last 10 us. The tone bench prints a zero-tone baseline before the tone.
+     - The lock bench runs 40 us after a 10 us supply ramp and judges settling against its last 10 us; settling inside that window fails the measurement. The tone bench prints a zero-tone baseline before the tone.
      - Rows startup and tone_baseline, and the lock bench's drift_pct figure between the first and last eight periods of its last 10 us.
    * - R7
      - The CPU budget left out runs that CI must make.
@@ -77,3 +77,63 @@ The plan was reviewed before design work by working concrete failing cases throu
      - high
      - Not built yet. The detector and integrator are not drawn. The accuracy and tone rows stay listed until their decks run with the extracted netlists.
      - Listed in signoff/pending.
+   * - R10
+     - The sequencer's toggle flip-flops raced, so the whole-circuit figures depended on the time step: missed or doubled divider steps moved the ff_hot figures and one mismatch sample by several percent.
+     - high
+     - Every state bit of the sequencer is a latch open in one of four 90 degree windows decoded from rising phase edges, and each loop crosses two latches whose windows never overlap. The kit cells run extracted (junctions and wiring), and the build fails if a kit cell is missing from the configuration's list. The whole-circuit benches integrate with Gear, because the trapezoidal rule still flipped a closed latch as its window closed (see the failure log).
+     - Rows bad_cycles_accuracy, bad_cycles_lock, bad_cycles_line and bad_cycles_tone (detector cycles after the supply ramp that do not hold two clk_out periods, at most 0, at tt, ss_cold and ff_hot). ``make convergence`` reruns the accuracy and tone decks at tt and ff_hot with the step limit halved (runs/convergence). The measurement's tests plant a missed and a doubled toggle.
+   * - R11
+     - The level restorers have one slow edge and a duty of about 30%, so the transfer slot is 74 ns at tt, not 94 ns, and the ph0 edge that clocks the sequencer moves with VDD.
+     - high
+     - Not fixed in this release: the restorers are unchanged, and the vco bench does not yet print duty or edge delays.
+     - Listed in signoff/pending (restorer_duty).
+   * - R12
+     - The integrator's input common mode drifts with a 70 us time constant and never settles in a bench, so transfer_charge was measured at a common mode that the circuit never holds.
+     - high
+     - Not fixed in this release (see C1).
+     - Row input_common_mode (lock bench), listed in signoff/pending.
+   * - R13
+     - The first period after en transferred a stale sample from Cref into Cint.
+     - high
+     - xfer is armed only by a latch that passes run in the detect window, so the first period after en is a reset alone and a sample is transferred only after a whole reset slot. en low clears every latch with all switches open.
+     - Every whole-circuit bench starts from en low and counts bad cycles from the end of the supply ramp. The run that drops en for 2 us in detect, in transfer and in reset is not built; listed in signoff/pending (enable_restart).
+   * - R14
+     - The accuracy window held an odd number of detector cycles, one bad cycle inside it moved the figure by several percent, and a runt on clk_out counted as an edge.
+     - high
+     - The accuracy, line and tone windows are trimmed to an even number of detector cycles, the accuracy bench prints the worst single cycle against the window's mean, and a clk_out pulse narrower than 5 ns inside a bench's window fails the measurement.
+     - Tests in tests/test_clockmeter.py: an odd window trimmed to eight cycles, a displaced edge in both directions, a runt on clk_out, a missed and a doubled toggle, and a det edge away from clk_out.
+   * - R15
+     - The loop gain a detector cycle is about 1.0 with one cycle of delay, so a polarity asymmetry passes into a cycle-to-cycle alternation of 0.15 to 0.3%.
+     - medium
+     - Not fixed in this release: the VCO gain and Cint are unchanged.
+     - Row tone_baseline, and loop_gain in signoff/pending. The decay-ratio bench is not built.
+   * - R16
+     - At ff_hot the loop locks near the bottom of its control range, where the ring swings 0.5 V and the restorers are slowest.
+     - medium
+     - Not fixed in this release.
+     - Listed in signoff/pending (locked_control). The accuracy and lock benches do not yet print the locked control voltage.
+   * - R17
+     - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
+     - high
+     - Whole-circuit runs shortened to 12 us (accuracy), 40 us (lock), 31 us (line) and 30 us (tone), with Gear at a 0.3 ns step limit.
+     - The CPU time of every bench in the CI run (runs/cpu_times.md) and the recorded time of a whole CI run with its total (runs/ci_time.md).
+   * - R18
+     - CPU ripple in step with clk_out shifts the locked frequency, because the reset stores the rail at the same phase every cycle (the same case as C3).
+     - medium
+     - Not in the specification's rows; not fixed (see C3).
+     - The ripple_clk and ripple_half runs in ``make crossings``; listed in signoff/pending (ripple_at_clk_out).
+   * - L1
+     - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
+     - low
+     - Not fixed in this release.
+     - Listed in signoff/pending (ota_bench_load).
+   * - L2
+     - The pol toggle and the end of xfer shared the ph4 edge, so their order rested on a flip-flop being slower than a gate.
+     - low
+     - pol toggles in the 225 to 315 degree window, 45 degrees after xfer ends with ph4.
+     - The whole-circuit benches run this sequencer. The self-checking sequencer bench that would check slot order is not built (sequencer_bench in signoff/pending).
+   * - L3
+     - The leaf schematics are grids of devices joined by net labels with no wires, so a reader sees a netlist, not a circuit.
+     - low
+     - Not fixed in this release.
+     - Listed in signoff/pending (schematic_drawing).

@@ -275,12 +275,25 @@ def test_a_doubled_toggle_is_two_bad_cycles():
     assert meter.bad_cycles(meter.detector_cycles(edges, det)) == 2
 
 
-def test_a_det_edge_away_from_clk_out_fails():
+def test_a_det_edge_away_from_clk_out_is_a_stray():
+    # det edge 5 moves 100 ns off its clk_out edge: one stray, and the two cycles
+    # that would have used it are not formed
     edges = regular(250e-9, 41)
     det = detector_edges(edges)
     det[5] += 100e-9
-    with pytest.raises(meter.MeasureError):
-        meter.detector_cycles(edges, det)
+    found = meter.detector_cycles(edges, det)
+    assert found.strays == 1
+    assert len(found) == len(det) - 3
+    assert meter.bad_cycles(found) == 1
+    assert (8, 12) not in found and (10, 14) not in found
+
+
+def test_a_stray_det_edge_between_cycles_counts_once():
+    edges = regular(250e-9, 41)
+    det = sorted(detector_edges(edges) + [edges[9] + 125e-9])
+    found = meter.detector_cycles(edges, det)
+    assert found.strays == 1
+    assert meter.bad_cycles(found) == 1
 
 
 def test_odd_windows_are_trimmed_to_an_even_count():
@@ -349,15 +362,14 @@ def test_lock_settling_inside_the_final_window_fails():
 
 def test_cycles_before_the_supply_ramp_ends_are_not_judged(tmp_path):
     # a stray det edge at 1.23 us, between clk_out edges, is left out while the ramp runs
-    # to 2 us and fails the run once the ramp ends at 0.5 us
+    # to 2 us and counts as a bad cycle once the ramp ends at 0.5 us
     edges = regular(250e-9, 60)
     det = sorted(detector_edges(edges) + [edges[4] + 130e-9])
     figures = {"window_start_us": 4.0, "window_stop_us": 14.0, "tref_ns": 250.0}
     write_run(tmp_path, edges, {"ramp_end_us": 2.0, **figures}, det_edges=det)
     assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 0
     write_run(tmp_path, edges, {"ramp_end_us": 0.5, **figures}, det_edges=det)
-    with pytest.raises(meter.MeasureError):
-        meter.measure("accuracy", str(tmp_path))
+    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 1
 
 
 def test_a_missed_toggle_after_the_ramp_counts(tmp_path):

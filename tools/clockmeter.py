@@ -100,15 +100,25 @@ def edges_between(edges, start, stop):
     return [edge for edge in edges if start <= edge <= stop]
 
 
+class DetectorCycles(list):
+    """(first, last) clk_out edge indices of each detector cycle, and the det edges left unpaired."""
+
+    def __init__(self, cycles, strays):
+        super().__init__(cycles)
+        self.strays = strays
+
+
 def detector_cycles(clk_edges, det_edges):
-    """(first, last) clk_out edge indices of each detector cycle.
+    """Detector cycles from det's rising edges.
 
     Both det and clk_out leave the ring's ph0 edge, so each det edge is paired
-    with the nearest clk_out edge; a det edge with none near it is an error.
+    with the nearest clk_out edge. A det edge with no clk_out edge within a
+    quarter period is a stray: the sequencer moved off ph0. It is counted, and
+    no cycle is formed across it.
     """
     if len(clk_edges) < 2:
         raise MeasureError("clk_out has fewer than two rising edges")
-    indices = []
+    cycles, strays, previous = [], 0, None
     for edge in det_edges:
         nearest = min(range(len(clk_edges)), key=lambda index: abs(clk_edges[index] - edge))
         if nearest + 1 < len(clk_edges):
@@ -116,14 +126,19 @@ def detector_cycles(clk_edges, det_edges):
         else:
             local = clk_edges[nearest] - clk_edges[nearest - 1]
         if abs(clk_edges[nearest] - edge) > local / 4:
-            raise MeasureError(f"det edge at {edge * 1e6:.4f} us has no clk_out edge near it")
-        indices.append(nearest)
-    return list(zip(indices, indices[1:]))
+            strays += 1
+            previous = None
+            continue
+        if previous is not None:
+            cycles.append((previous, nearest))
+        previous = nearest
+    return DetectorCycles(cycles, strays)
 
 
 def bad_cycles(cycles):
-    """Detector cycles that do not hold exactly two clk_out periods."""
-    return sum(1 for first, last in cycles if last - first != DETECTOR_PERIODS)
+    """Detector cycles that do not hold exactly two clk_out periods, and stray det edges."""
+    held = sum(1 for first, last in cycles if last - first != DETECTOR_PERIODS)
+    return held + getattr(cycles, "strays", 0)
 
 
 def window_cycles(edges, cycles, start, stop):

@@ -74,9 +74,12 @@ Every figure below is from the schematic, in the run of `signoff run signoff/bhi
 
 The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles, so they also show the 0.15 to 0.26% alternation between the two detector polarities that the loop leaves when it is locked.
 
-Known limits of this first cut:
-- At ff_hot, and in one of the eight mismatch samples, single detector cycles jump to 6 to 10 MHz and the loop needs several cycles to recover. The whole-circuit benches limit the time step to 0.3 ns because the kit flip-flops stepped over their clock edges at longer steps. At ff_hot a 16 us run still missed one toggle at 0.3 ns and none at 0.15 ns, so these misses may be the simulator's, but that is not proven for every run.
-- CPU ripple in step with clk_out shifts the locked frequency (+1.35% for 100 mVpp at clk_out, +0.95% at half of it, runs/crossings/ripple_clk_tt.txt and ripple_half_tt.txt).
+How the whole-circuit runs are made: the sequencer's kit cells run extracted (junctions and wiring, written by `signoff extract`), the benches integrate with Gear at a 0.3 ns step limit, and each whole-circuit bench counts the detector cycles after its supply ramp that do not hold exactly two clk_out periods (rows bad_cycles_*, at most 0). `make convergence` reruns the accuracy and tone decks at tt and ff_hot with the step limit halved and records them in runs/convergence/, where a figure counts as converged if it moves by less than 0.05 percentage points.
+
+Known limits of this release:
+- The loop gain a detector cycle is about 1, so locked detector cycles alternate by 0.15 to 0.3% between the two polarities (tone_baseline, loop_gain in signoff/pending). Single-cycle figures (tone, start-up) carry that alternation, and the tone figures at tt move by more than 0.05 points when the step limit is halved (runs/convergence).
+- The integrator's input common mode is still settling at the end of the lock bench (input_common_mode).
+- CPU ripple in step with clk_out shifts the locked frequency (+1.35% for 100 mVpp at clk_out, +0.95% at half of it, runs/crossings/ripple_clk_tt.txt and ripple_half_tt.txt, made with the earlier flip-flop sequencer).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.25 to 0.34% (stretch row jitter), dominated by the driver's header current noise.
 
 ## Using it
@@ -92,7 +95,7 @@ CI runs `.ci/run`, which installs what the build uses and calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Yosys and the sky130A kit under PDK_ROOT. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending with its reason, which CI prints.
 
-`make crossings` runs the block benches at the corners that the specification's ranges allow beyond the locked three, the synchronous ripple runs and the 1 ms start-up, and records what they print under runs/crossings/.
+`make convergence` reruns the accuracy and tone decks with the step limit halved (see Results). `make crossings` runs the block benches at the corners that the specification's ranges allow beyond the locked three, the synchronous ripple runs and the 1 ms start-up, and records what they print under runs/crossings/.
 
 ## Layout of the tree
 

@@ -15,4 +15,6 @@ Each file holds what `signoff sim` printed for one bench over the corners of cro
 
 The corner names read as follows: ss_cold_rc_low is ss, -40 C, 1.62 V with low R and C; ss_cold_1v57 is ss, -40 C at the tone's trough of 1.57 V with high R and C; ff_hot_1v62 is ff, 125 C, 1.62 V with high R and C; ss_hot is ss, 125 C, 1.62 V; sf and fs are at 27 C and 1.8 V.
 
-The whole-circuit start-up from a 1 ms ramp (bench lock_slow_ramp) has not been run. At the 0.3 ns step limit that the kit flip-flops need, 1.08 ms of the whole circuit costs about three and a half CPU hours, which did not fit this release. The ring's own start from a 1 ms ramp is covered by vco_slow_ramp.txt.
+The whole-circuit start-up from a 1 ms ramp (bench lock_slow_ramp) has not been run. At the 0.3 ns step limit of the whole-circuit benches, 1.08 ms of the whole circuit costs several CPU hours (about 13 CPU seconds a simulated microsecond at tt with extracted kit cells), which did not fit this release. The ring's own start from a 1 ms ramp is covered by vco_slow_ramp.txt.
+
+The whole-circuit ripple runs (ripple_clk_tt.txt, ripple_half_tt.txt) were made with the earlier sequencer of toggle flip-flops, the kit cells unextracted and the trapezoidal rule, before the latch sequencer and Gear integration of the CI benches; they have not been rerun since. The block runs do not involve the sequencer.
