@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - The plates' stray capacitance, left at VDD/2 by the detect window, is connected to the integrator's inputs at every transfer. Any input common mode other than VDD/2 is pulled there within 50 to 100 us, faster than any short bench shows.
      - high
      - vcmi is VDD/2 from a matched resistor divider, so the plates and the pseudo-resistors agree, and the input pair and the transfer switches are designed for VDD/2.
-     - Row input_common_mode (lock bench, input common mode against vcmi over its last 10 us). It still misses by 119 to 145 mV after 90 us, because nothing but the pseudo-resistors and the plates holds the inputs while they settle from power-up, so it is listed. A switched-capacitor refresh was tried and taken out again (see the failure log).
+     - Row input_common_mode (lock bench, input common mode against vcmi over its last 10 us). It still misses by 61 to 84 mV at the end of the 40 us lock bench (CI run of commit 14c16c9), because nothing but the pseudo-resistors and the plates holds the inputs while they settle from power-up, so it is listed. A switched-capacitor refresh was tried and taken out again (see the failure log).
    * - C2
      - The start-up row compared the frequency with the same run's last 10 us, so a loop that never locked could pass.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
      - high
      - Whole-circuit runs shortened to 12 us (accuracy), 40 us (lock), 31 us (line) and 30 us (tone), with Gear at a 0.3 ns step limit.
-     - The CPU time of every bench in the CI run (runs/cpu_times.md) and the recorded time of a whole CI run with its total (runs/ci_time.md).
+     - The CPU time of every bench in the CI run (runs/cpu_times.md) and the recorded time of a whole CI run with its total (runs/ci_time.md): 17 min 56 s and 103 CPU minutes by /usr/bin/time for the CI run of commit 14c16c9 on eight cores.
    * - R18
      - CPU ripple in step with clk_out shifts the locked frequency, because the reset stores the rail at the same phase every cycle (the same case as C3).
      - medium

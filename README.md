@@ -40,20 +40,20 @@ en high runs the clock. en low holds the sequencer in reset with every detector 
 
 ## Results
 
-Every figure below is from the schematic, in the run of `signoff run signoff/bhisti_clock.toml` that CI makes (the run of the final commit in a clean clone, recorded in doc/datasheet.md with every corner and sample). Nothing is drawn or extracted yet, and the real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons.
+Every figure below is from the schematic, in the CI run of commit 14c16c9 (`signoff run signoff/bhisti_clock.toml` in a clean clone, 2026-12-23, ending SIGNOFF OPEN), which doc/datasheet.md records with every corner and sample. Nothing is drawn or extracted yet, and the real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons. (n.c.) marks a figure that moved by more than 0.05 points when the step limit was halved (runs/convergence), so it does not count as converged even where it meets its limit; ss_cold was not rerun at the halved step. frequency_typical and period_accuracy are converged at tt and ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| frequency_typical | 3.96 min, 4.04 max | 4.01 |  |  | MHz |
-| period_accuracy | -1 min, 1 max | -0.15 | -0.0774 | 0.762 | % |
-| period_accuracy_mismatch | -1 min, 1 max | **-4.326 to 0.01188** |  |  | % |
-| line_regulation | -0.5 min, 0.5 max | -0.124 | 0.132 | -0.339 | % |
-| supply_tone | 1 max | 0.501 | 0.632 | **37.3** | % |
-| ground_tone | 1 max | 0.63 | 0.76 | **47.6** | % |
-| power | 150 max | 103 |  |  | uW |
-| startup | 50 max | 0.587 | 2.6 | **78.4** | us |
+| frequency_typical | 3.96 min, 4.04 max | 4.004 |  |  | MHz |
+| period_accuracy | -1 min, 1 max | -0.0994 | 0.109 | -0.0651 | % |
+| period_accuracy_mismatch | -1 min, 1 max | -0.512 to 0.275 |  |  | % |
+| line_regulation | -0.5 min, 0.5 max | -0.0495 | -0.181 | -0.0171 | % |
+| supply_tone | 1 max | 0.480 | 0.812 | 0.319 (n.c.) | % |
+| ground_tone | 1 max | 0.395 (n.c.) | 0.789 | 0.350 (n.c.) | % |
+| power | 150 max | 104.9 |  |  | uW |
+| startup | 50 max | 0.567 | 2.57 | 10.8 | us |
 | reference_startup | 95 min, 105 max | 100 to 100 | 99.99 to 100 | 100 to 100 | % |
-| ota_phase_margin | 55 min | 88.3 | 100 | 87.4 | deg |
+| ota_phase_margin | 55 min | 88.3 | 100.4 | 87.5 | deg |
 | cmfb_phase_margin | 45 min | 85.9 | 89.1 | 85.8 | deg |
 | model_agreement | -0.3 min, 0.3 max | not built | not built | not built | % |
 | sequencer_bench | 0 max | not built | not built | not built |  |
@@ -61,23 +61,28 @@ Every figure below is from the schematic, in the run of `signoff run signoff/bhi
 | flow_violations | 0 max | not built | not built | not built |  |
 | setup_slack | 0 min | not built | not built | not built | ns |
 | hold_slack | 0 min | not built | not built | not built | ns |
-| jitter (stretch) | 0.1 max | **0.335** | **0.25** | **0.32** | % |
-| temperature (stretch) | 1 max | **5.88** |  |  | % |
-| lock_reaches_reference | -1 min, 1 max | -0.125 | -0.0946 | 0.269 | % |
-| tone_baseline | -0.05 min, 0.05 max | **-0.262** | **-0.153** | **1.52** | % |
+| jitter (stretch) | 0.1 max | **0.335** | **0.250** | **0.320** | % |
+| temperature (stretch) | 1 max | **5.14** |  |  | % |
+| lock_reaches_reference | -1 min, 1 max | -0.0596 | 0.0371 | -0.0591 | % |
+| tone_baseline | -0.05 min, 0.05 max | **0.140** (n.c.) | **-0.190** | **0.136** (n.c.) | % |
 | plate_balance | -0.2 min, 0.2 max | 0.103 | 0.0815 | 0.131 | % |
-| transfer_charge | 75 min | 97.1 | 96 | 80.4 | % |
+| transfer_charge | 75 min | 97.1 | 96.0 | 80.4 | % |
 | driver_headroom | 50 min | 82.7 | 65.9 | 75.7 | mV |
 | vco_latched_start | 1 min | 1 | 1 | 1 |  |
 | vco_ramp_start | 1 min | 1 | 1 | 1 |  |
-| input_common_mode | -25 min, 25 max | **145** | **119** | **126** | mV |
+| input_common_mode | -25 min, 25 max | **61.0** | **83.7** | **81.2** | mV |
+| bad_cycles_accuracy | 0 max | 0 | **1** | **1** |  |
+| bad_cycles_lock | 0 max | 0 | 0 | **1** |  |
+| bad_cycles_line | 0 max | 0 | **1** | **1** |  |
+| bad_cycles_tone | 0 max | 0 | **1** | 0 |  |
 
-The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles, so they also show the 0.15 to 0.26% alternation between the two detector polarities that the loop leaves when it is locked.
+The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles, so they also show the 0.15 to 0.3% alternation between the two detector polarities that the loop leaves when it is locked.
 
-How the whole-circuit runs are made: the sequencer's kit cells run extracted (junctions and wiring, written by `signoff extract`), the benches integrate with Gear at a 0.3 ns step limit, and each whole-circuit bench counts the detector cycles after its supply ramp that do not hold exactly two clk_out periods (rows bad_cycles_*, at most 0). `make convergence` reruns the accuracy and tone decks at tt and ff_hot with the step limit halved and records them in runs/convergence/, where a figure counts as converged if it moves by less than 0.05 percentage points.
+How the whole-circuit runs are made: the sequencer's kit cells run extracted (junctions and wiring, written by `signoff extract`), the benches integrate with Gear at a 0.3 ns step limit, and each whole-circuit bench counts the detector cycles after its supply ramp that do not hold exactly two clk_out periods, and det edges that fall off the clk_out edges (rows bad_cycles_*, at most 0). `make convergence` reruns the accuracy and tone decks at tt and ff_hot with the step limit halved and records them in runs/convergence/, where a figure counts as converged if it moves by less than 0.05 percentage points.
 
 Known limits of this release:
-- The loop gain a detector cycle is about 1, so locked detector cycles alternate by 0.15 to 0.3% between the two polarities (tone_baseline, loop_gain in signoff/pending). Single-cycle figures (tone, start-up) carry that alternation, and the tone figures at tt move by more than 0.05 points when the step limit is halved (runs/convergence).
+- The loop gain a detector cycle is about 1, so locked detector cycles alternate by 0.15 to 0.3% between the two polarities (tone_baseline, loop_gain in signoff/pending). Single-cycle figures (tone, start-up) carry that alternation, and all tone figures but the supply tone at tt move by more than 0.05 points when the step limit is halved (runs/convergence).
+- At ss_cold a det edge falls off the clk_out edges once, 0.13 us after the supply ramp while the ring starts, and at ff_hot the divider misses or doubles one step in some runs (once in the 40 us lock run with the loop locked); tt shows none. Whether the ff_hot steps are the simulator's or the restorers' slow edges is not settled (bad_cycles_* and restorer_duty in signoff/pending).
 - The integrator's input common mode is still settling at the end of the lock bench (input_common_mode).
 - CPU ripple in step with clk_out shifts the locked frequency (+1.35% for 100 mVpp at clk_out, +0.95% at half of it, runs/crossings/ripple_clk_tt.txt and ripple_half_tt.txt, made with the earlier flip-flop sequencer).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.25 to 0.34% (stretch row jitter), dominated by the driver's header current noise.

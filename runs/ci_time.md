@@ -1,5 +1,5 @@
 # Time of a whole CI run
 
-`bash .ci/run` on commit 2050be1, in a clean clone with an empty HOME on this 8-core machine, 2026-12-23: 38 min 45 s from start to the last line, ending SIGNOFF OPEN with exit 0. Of that, `signoff run` took 2316 s in its spec check.
+`bash .ci/run` on commit 14c16c9, in a clean clone with an empty HOME on this 8-core machine, 2026-12-23, timed by /usr/bin/time: 17 min 56 s from start to the last line, ending SIGNOFF OPEN with exit 0. Its processes used 6174 s of user and 20 s of system CPU time, 103 CPU minutes in all, against the budget of 180. Of the wall time, `signoff run` took 1068 s in its spec check. The clone had no ../shared beside it, so signoff's lock check read N/A there; in the working tree beside ../shared the same check passed.
 
-The aim is 30 minutes, and this run misses it. The whole-circuit benches need a time step of at most 0.3 ns (see doc/failures.md), so the 20 whole-circuit runs (accuracy at three corners and eight samples, lock, line and tone at three corners, and three temperature decks) cost about 290 CPU minutes, with the three 90 us lock runs at about 17 minutes each setting the tail. Per-bench minutes are in runs/cpu_times.md.
+runs/cpu_times.md gives ngspice's own analysis time for every bench of this run, 104.7 minutes in all, as ngspice prints it; that is a little above what /usr/bin/time counted, so ngspice's figure is not pure CPU time and the larger one is the one to budget. On a two-core machine 105 CPU minutes make about 53 minutes of wall time at best, within CI's 120-minute stop; the longest single run (the lock bench at ff_hot, about 10 minutes) sets the tail.
