@@ -84,7 +84,7 @@ Known limits of this release:
 - The loop gain a detector cycle is about 1, so locked detector cycles alternate by 0.15 to 0.3% between the two polarities (tone_baseline, loop_gain in signoff/pending). Single-cycle figures (tone, start-up) carry that alternation, and all tone figures but the supply tone at tt move by more than 0.05 points when the step limit is halved (runs/convergence).
 - At ss_cold a det edge falls off the clk_out edges once, 0.13 us after the supply ramp while the ring starts, and at ff_hot the divider misses or doubles one step in some runs (once in the 40 us lock run with the loop locked); tt shows none. Whether the ff_hot steps are the simulator's or the restorers' slow edges is not settled (bad_cycles_* and restorer_duty in signoff/pending).
 - The integrator's input common mode is still settling at the end of the lock bench (input_common_mode).
-- CPU ripple in step with clk_out shifts the locked frequency (+1.35% for 100 mVpp at clk_out, +0.95% at half of it, runs/crossings/ripple_clk_tt.txt and ripple_half_tt.txt, made with the earlier flip-flop sequencer).
+- CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on the schematic: runs/crossings/ripple_clk_tt.txt and ripple_half_tt.txt, made by `make crossings` at commit bd31ef1).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.25 to 0.34% (stretch row jitter), dominated by the driver's header current noise.
 
 ## Using it

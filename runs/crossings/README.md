@@ -17,4 +17,4 @@ The corner names read as follows: ss_cold_rc_low is ss, -40 C, 1.62 V with low R
 
 The whole-circuit start-up from a 1 ms ramp (bench lock_slow_ramp) has not been run. At the 0.3 ns step limit of the whole-circuit benches, 1.08 ms of the whole circuit costs several CPU hours (about 13 CPU seconds a simulated microsecond at tt with extracted kit cells), which did not fit this release. The ring's own start from a 1 ms ramp is covered by vco_slow_ramp.txt.
 
-The whole-circuit ripple runs (ripple_clk_tt.txt, ripple_half_tt.txt) were made with the earlier sequencer of toggle flip-flops, the kit cells unextracted and the trapezoidal rule, before the latch sequencer and Gear integration of the CI benches; they have not been rerun since. The block runs do not involve the sequencer.
+The whole-circuit ripple runs (ripple_clk_tt.txt, ripple_half_tt.txt) were rerun at commit bd31ef1 with the latch sequencer, extracted kit cells and Gear integration of the CI benches: period +1.28% and +0.73% at tt, no bad detector cycle. The other files hold block runs, which do not involve the sequencer.
