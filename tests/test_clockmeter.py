@@ -56,6 +56,11 @@ def detector_edges(edges, lag=0.3e-9):
     return [edge + lag for edge in edges[::2]]
 
 
+def measured_bad_cycles(folder, edges, det, figures):
+    write_run(folder, edges, figures, det_edges=det)
+    return meter.measure("accuracy", str(folder))["bad_cycles"]
+
+
 def cycles(edges):
     return meter.detector_cycles(edges, detector_edges(edges))
 
@@ -338,8 +343,7 @@ def test_bad_cycles_from_files(tmp_path):
     det = detector_edges(edges)
     del det[12]
     figures = {"window_start_us": 1.0, "window_stop_us": 14.0, "tref_ns": 250.0}
-    write_run(tmp_path, edges, figures, det_edges=det)
-    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 1
+    assert measured_bad_cycles(tmp_path, edges, det, figures) == 1
 
 
 def test_missing_det_trace_fails(tmp_path):
@@ -366,10 +370,8 @@ def test_cycles_before_the_supply_ramp_ends_are_not_judged(tmp_path):
     edges = regular(250e-9, 60)
     det = sorted(detector_edges(edges) + [edges[4] + 130e-9])
     figures = {"window_start_us": 4.0, "window_stop_us": 14.0, "tref_ns": 250.0}
-    write_run(tmp_path, edges, {"ramp_end_us": 2.0, **figures}, det_edges=det)
-    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 0
-    write_run(tmp_path, edges, {"ramp_end_us": 0.5, **figures}, det_edges=det)
-    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 1
+    assert measured_bad_cycles(tmp_path, edges, det, {"ramp_end_us": 2.0, **figures}) == 0
+    assert measured_bad_cycles(tmp_path, edges, det, {"ramp_end_us": 0.5, **figures}) == 1
 
 
 def test_a_missed_toggle_after_the_ramp_counts(tmp_path):
@@ -377,10 +379,8 @@ def test_a_missed_toggle_after_the_ramp_counts(tmp_path):
     det = detector_edges(edges)
     del det[3]
     figures = {"window_start_us": 4.0, "window_stop_us": 14.0, "tref_ns": 250.0}
-    write_run(tmp_path, edges, {"ramp_end_us": 0.2, **figures}, det_edges=det)
-    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 1
-    write_run(tmp_path, edges, {"ramp_end_us": 1.7, **figures}, det_edges=det)
-    assert meter.measure("accuracy", str(tmp_path))["bad_cycles"] == 0
+    assert measured_bad_cycles(tmp_path, edges, det, {"ramp_end_us": 0.2, **figures}) == 1
+    assert measured_bad_cycles(tmp_path, edges, det, {"ramp_end_us": 1.7, **figures}) == 0
 
 
 def test_a_run_without_its_ramp_end_fails(tmp_path):

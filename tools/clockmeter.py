@@ -218,7 +218,6 @@ def accuracy(edges, cycles, figures):
         "period_error_pct": period_error_pct(period, reference),
         "window_cycles": len(inside),
         "worst_cycle_pct": worst,
-        "bad_cycles": bad_cycles(cycles),
     }
 
 
@@ -241,7 +240,6 @@ def lock(edges, cycles, figures):
         "final_freq_mhz": 1e-6 / final_period,
         "final_error_pct": period_error_pct(final_period, reference),
         "drift_pct": 100.0 * (first - last) / last,
-        "bad_cycles": bad_cycles(cycles),
     }
 
 
@@ -258,7 +256,6 @@ def line(edges, cycles, figures):
         "freq_mid_mhz": mid * 1e-6,
         "freq_high_mhz": frequencies["high"] * 1e-6,
         "line_pct": signed_worst(changes),
-        "bad_cycles": bad_cycles(cycles),
     }
 
 
@@ -273,7 +270,6 @@ def tone(edges, cycles, figures):
         start = need(figures, f"{name}_start_us") * 1e-6
         stop = need(figures, f"{name}_stop_us") * 1e-6
         result[f"{name}_tone_pct"] = abs(peak_deviation_pct(points, baseline, start, stop))
-    result["bad_cycles"] = bad_cycles(cycles)
     return result
 
 
@@ -315,7 +311,9 @@ def measure(bench, folder):
     cycles = detector_cycles(edges, det_edges)
     if len(cycles) < 2:
         raise MeasureError(f"det shows only {len(cycles)} detector cycles")
-    return BENCHES[bench](edges, cycles, figures)
+    result = BENCHES[bench](edges, cycles, figures)
+    result["bad_cycles"] = bad_cycles(cycles)
+    return result
 
 
 def main(argv=None):
