@@ -6,10 +6,12 @@ CELLS := bhisti_bias bhisti_pd bhisti_ota bhisti_driver bhisti_vco
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bhisti_*.tcl))
 
-.PHONY: all netlists seq sim test unit signoff crossings convergence datasheet clean
+.PHONY: all netlists seq layout sim test unit signoff crossings convergence datasheet clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# drawn blocks, one Magic script each
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || \
+	  { tail -20 build/layout/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
 
 seq: build/seq/bhisti_seq.spice build/seq/kit_cells.ok
 
@@ -83,6 +97,8 @@ crossings: all
 	  signoff sim crossings/bhisti_crossings.toml $$bench --corner tt --samples 0 \
 	    --out build/signoff/crossings.$$bench > runs/crossings/$${bench}_tt.txt 2>&1 || echo "failed: see runs/crossings/$${bench}_tt.txt"; \
 	done
+	signoff sim crossings/bhisti_crossings.toml restart --corner tt,ff_hot --samples 0 \
+	  --out build/signoff/crossings.restart > runs/crossings/restart.txt 2>&1 || echo "failed: see runs/crossings/restart.txt"
 	signoff sim crossings/bhisti_crossings.toml lock_slow_ramp --corner tt --samples 0 \
 	  --out build/signoff/crossings.lock_slow_ramp > runs/crossings/lock_slow_ramp.txt 2>&1 || echo "failed: see runs/crossings/lock_slow_ramp.txt"
 

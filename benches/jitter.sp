@@ -88,10 +88,18 @@ hheader header_ua 0 vheader 1e6
 * detector legs and Cref at bhisti_pd's sizes, rails swapped at 1 us
 vfa fa 0 ac 1 pwl(0 0 1u 0 1.001u {vdd})
 vfb fb 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xra pp fa vss sky130_fd_pr__res_high_po W=0.6 L=163.83 mult=1
-xrb pn fb vss sky130_fd_pr__res_high_po W=0.6 L=163.83 mult=1
-xca pp pn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xcb pn pp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xra1 pp ra1 vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xra4 ra3 fa vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xrb1 pn rb1 vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xrb4 rb3 fb vss sky130_fd_pr__res_high_po W=0.69 L=47.12 mult=1
+xca1 pp pn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
+xca2 pp pn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
+xcb1 pn pp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
+xcb2 pn pp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
 
 * No .option klu here, because KLU breaks .noise.
 .control

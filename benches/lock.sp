@@ -7,11 +7,16 @@ rsupply supply vdd_ip 2
 rground vss_ip 0 2
 venable enable_src 0 pwl(0 0 10u {vdd})
 
-.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) v(xdut.inp) v(xdut.inn) v(xdut.vcmi) i(vreplica_r) i(vreplica_c)
+.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) v(xdut.inp) v(xdut.inn) v(xdut.vcmi) v(xdut.ctlp) v(xdut.ctln)
++ i(vreplica_r) i(vreplica_c)
+
+* Once locked, 0.1 pC moves from one integrator input to the other. The ring steps by 1 to 5%
+* and the detector cycles that follow decay by 1 - loop gain each.
+ikick xdut.inn xdut.inp pulse(0 1u 40u 1n 1n 100n 1)
 
 .control
 set num_threads=1
-tran 0.3n 40u 0 0.3n
+tran 0.3n 44u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -25,9 +30,14 @@ meas tran input_n avg v(xdut.inn) from=30u to=40u
 meas tran input_ref avg v(xdut.vcmi) from=30u to=40u
 let input_cm_error_mv = 1000*((input_p + input_n)/2 - input_ref)
 echo "input_cm_error_mv = $&input_cm_error_mv"
+let control = v(xdut.ctlp) - v(xdut.ctln)
+meas tran control_avg avg control from=30u to=40u
+let control_v = control_avg
+echo "control_v = $&control_v"
 echo "threshold_v = $&threshold_v"
 echo "ramp_end_us = 10"
 echo "stop_us = 40"
+echo "kick_stop_us = 40.1"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -34,10 +34,9 @@ rcm2b cm2_b 0 1k
 vmeas vdd vdd_ota 0
 xota vdd_ota vss inp inn outp outn nbias ncas pbias pcas vcm vcmi cm1 cm1_b cm2 cm2_b bhisti_ota
 
-* driver input pair as the load
-xlp vdd outp dtail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xln vdd outn dtail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-idtail dtail 0 4u
+* the ring driver as the load, and the ring as the driver's load
+xdrv vdd vss outp outn nbias ncas pbias pcas vregp vregn bhisti_driver
+xvco vdd vss vregp vregn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 bhisti_vco
 cwp outp 0 20f
 cwn outn 0 20f
 

@@ -25,9 +25,17 @@ vpn xpd.pn 0 dc {vdd/2} ac 1
 vfa xpd.fa 0 dc {vdd/2} ac 1
 vfb xpd.fb 0 dc {vdd/2} ac 1
 
+* the kit's Cref alone, four units at the drawn size with mult raised against mismatch, for the
+* coupling that wiring and extraction add between the plates
+vkit kit 0 dc 0 ac 1
+xkit1 kit 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 mult=10000
+xkit2 kit 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 mult=10000
+xkit3 kit 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 mult=10000
+xkit4 kit 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 mult=10000
+
 .control
 set num_threads=1
-save i(vpp) i(vpn) i(vfa) i(vfb)
+save i(vpp) i(vpn) i(vfa) i(vfb) i(vkit)
 
 * common drive: capacitance to ground
 ac lin 1 100meg 100meg
@@ -36,25 +44,30 @@ let cpp = abs(imag(i(vpp)))/w
 let cpn = abs(imag(i(vpn)))/w
 let cfa = abs(imag(i(vfa)))/w
 let cfb = abs(imag(i(vfb)))/w
+let ckit = abs(imag(i(vkit)))/w
 
-* plate p alone adds Cref
+* plate p alone: Cref is the current that it drives into plate n
 alter vpn acmag=0
 alter vfa acmag=0
 alter vfb acmag=0
 ac lin 1 100meg 100meg
-let cref = abs(imag(i(vpp)))/ac1.w - ac1.cpp
+let cref = abs(imag(i(vpn)))/ac1.w
 
 let plate = (ac1.cpp + ac1.cpn)/2
 let far = (ac1.cfa + ac1.cfb)/2
 let plate_ff = plate*1e15
 let farend_ff = far*1e15
 let cref_pf = cref*1e12
+let ckit_pf = ac1.ckit*1e12
 let plate_term_pct = 100*plate/(2*cref)
+let coupling_term_pct = 100*(cref - ac1.ckit)/ac1.ckit
 let farend_term_pct = -72*far/cref
-let net_term_pct = plate_term_pct + farend_term_pct
+let net_term_pct = plate_term_pct + coupling_term_pct + farend_term_pct
 echo "plate_ff = $&plate_ff"
 echo "farend_ff = $&farend_ff"
 echo "cref_pf = $&cref_pf"
+echo "ckit_pf = $&ckit_pf"
+echo "coupling_term_pct = $&coupling_term_pct"
 echo "plate_term_pct = $&plate_term_pct"
 echo "farend_term_pct = $&farend_term_pct"
 echo "net_term_pct = $&net_term_pct"

@@ -6,7 +6,7 @@
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
-venable enable_src 0 pwl(0 0 1u {vdd})
+venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
 
 * CPU load: 25 mA while its control is high, smoothed over about 20 ns, switched on at 5 us;
 * through the 2 ohm supply and ground paths it puts 100 mVpp across the IP
@@ -34,6 +34,7 @@ let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
 echo "ripple_mvpp = $&ripple_mvpp"
 echo "ramp_end_us = 1"
+echo "enable_us = 1.5"
 echo "window_start_us = 35.5"
 echo "window_stop_us = 40"
 

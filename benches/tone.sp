@@ -3,17 +3,17 @@
 .include harness.inc
 
 * one whole tone period on each rail, zero at both ends, after a 1 us power-up and a settled baseline
-bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 10u) && (time < 20u) ? 0.05*sin(6.283185307e5*(time - 10u)) : 0)
+bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 12u) && (time < 22u) ? 0.05*sin(6.283185307e5*(time - 12u)) : 0)
 rsupply supply vdd_ip 2
-bground ground 0 v = ((time > 20u) && (time < 30u) ? 0.05*sin(6.283185307e5*(time - 20u)) : 0)
+bground ground 0 v = ((time > 22u) && (time < 32u) ? 0.05*sin(6.283185307e5*(time - 22u)) : 0)
 rground vss_ip ground 2
-venable enable_src 0 pwl(0 0 1u {vdd})
+venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
 
 .save v(xdut.det) v(clk_out) v(vss_ip) v(supply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran 0.3n 30u 0 0.3n
+tran 0.3n 32u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -24,12 +24,13 @@ meas tran supply_volts find v(supply) at=2u
 let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
 echo "ramp_end_us = 1"
-echo "base_start_us = 6"
-echo "base_stop_us = 10"
-echo "vdd_start_us = 10"
-echo "vdd_stop_us = 20"
-echo "gnd_start_us = 20"
-echo "gnd_stop_us = 30"
+echo "enable_us = 1.5"
+echo "base_start_us = 8"
+echo "base_stop_us = 12"
+echo "vdd_start_us = 12"
+echo "vdd_stop_us = 22"
+echo "gnd_start_us = 22"
+echo "gnd_stop_us = 32"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3). This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. Every run named here is on schematics; the detector and integrator are not drawn yet.
+The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3), and a review of the corners landing added R19 to R22. This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. The detector and the integrator are drawn, and the whole-circuit runs named here simulate their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -85,18 +85,18 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R11
      - The level restorers have one slow edge and a duty of about 30%, so the transfer slot is 74 ns at tt, not 94 ns, and the ph0 edge that clocks the sequencer moves with VDD.
      - high
-     - Not fixed in this release: the restorers are unchanged, and the vco bench does not yet print duty or edge delays.
-     - Listed in signoff/pending (restorer_duty).
+     - Each restorer is a PMOS-input comparator on the two nodes of its ring stage, so both edges regenerate at the differential crossing: duty 47.7 to 52.2% and edges of 0.3 to 0.46 ns at tt, ss_cold and ff_hot over the control range. The extra edges at fs, -40 C are gone; the stall at fs, 125 C, 1.98 V is not (listed).
+     - Row vco_duty (vco bench: duty of ph0 and ph4 over five control settings, 45 to 55%). The bench also prints each ph0 edge's delay from the ring's crossing and its change per volt of VDD. The transfer bench drives slots of 0.375 and 0.25 of the corner's reference period.
    * - R12
      - The integrator's input common mode drifts with a 70 us time constant and never settles in a bench, so transfer_charge was measured at a common mode that the circuit never holds.
      - high
-     - Not fixed in this release (see C1).
-     - Row input_common_mode (lock bench), listed in signoff/pending.
+     - Shorted lvt dummies on the plates, clocked by xfer_b, return the transfer switches' channel charge and the rail switches' excess (31 to 37 fC a cycle before, -5 to +8 fC after on the extracted detector). A 1.8 pF capacitor a side, charged to vcmi in cm1 and shared with the input in cm2, refreshes the input common mode every ring period (3.3 us at tt). This refresh brought a new case, R20.
+     - Row input_common_mode (lock bench). The transfer bench runs 14 detector cycles with the input common mode free before it measures, at tt, ss_cold, ff_hot and the ss, -40 C, 1.57 V crossing.
    * - R13
      - The first period after en transferred a stale sample from Cref into Cint.
      - high
-     - xfer is armed only by a latch that passes run in the detect window, so the first period after en is a reset alone and a sample is transferred only after a whole reset slot. en low clears every latch with all switches open.
-     - Every whole-circuit bench starts from en low and counts bad cycles from the end of the supply ramp. The run that drops en for 2 us in detect, in transfer and in reset is not built; listed in signoff/pending (enable_restart).
+     - xfer is armed only by a latch that passes run in the detect window, so the first period after en is a reset alone and a sample is transferred only after a whole reset slot. en low clears every latch with all switches open. The restart run found that the first reset after en can still disturb the integrator (R19).
+     - The restart bench (``make crossings``, tt and ff_hot, runs/crossings/restart.txt) drops en for 2 us in detect, in transfer and in reset and prints the worst detector cycle after each re-enable against the locked frequency. It is outside CI because of the CPU budget.
    * - R14
      - The accuracy window held an odd number of detector cycles, one bad cycle inside it moved the figure by several percent, and a runt on clk_out counted as an edge.
      - high
@@ -105,13 +105,13 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R15
      - The loop gain a detector cycle is about 1.0 with one cycle of delay, so a polarity asymmetry passes into a cycle-to-cycle alternation of 0.15 to 0.3%.
      - medium
-     - Not fixed in this release: the VCO gain and Cint are unchanged.
-     - Row tone_baseline, and loop_gain in signoff/pending. The decay-ratio bench is not built.
+     - Cint is 21.9 pF a side (twelve 30 um MIM units), 2.7 times the first cut, which brought the loop gain from 1.0 to 0.21 to 0.43.
+     - Row loop_gain (lock bench: a 0.1 pC step into the locked integrator at 40 us, and the least-squares ratio of five detector cycles' errors, loop gain 0.2 to 0.5). The measurement's tests check geometric series of known ratio in both signs. Row tone_baseline.
    * - R16
      - At ff_hot the loop locks near the bottom of its control range, where the ring swings 0.5 V and the restorers are slowest.
      - medium
-     - Not fixed in this release.
-     - Listed in signoff/pending (locked_control). The accuracy and lock benches do not yet print the locked control voltage.
+     - Not fixed. The locked control was measured as +0.06 V at ss_cold, -0.32 V at tt and -0.62 V at ff_hot, a spread of 0.68 V against a middle half 0.75 V wide; a shift of the driver's tails moves the range with the lock and does not change the share of current, so the fix needs a ring whose free-running frequency tracks the MIM and transistor corners.
+     - Row locked_control (accuracy bench, locked ctlp - ctln within -0.375 to +0.375 V), listed in signoff/pending. The lock bench prints the same figure.
    * - R17
      - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
      - high
@@ -122,11 +122,31 @@ The plan was reviewed before design work by working concrete failing cases throu
      - medium
      - Not in the specification's rows; not fixed (see C3).
      - The ripple_clk and ripple_half runs in ``make crossings``; listed in signoff/pending (ripple_at_clk_out).
+   * - R19
+     - With en dropped in detect or in reset, the first reset after en swings Cref by about 3.5 V against its stale sample; one plate reaches -0.5 V, the off transfer switch conducts, and the first detector cycle after en ran 2.4% fast at tt.
+     - medium
+     - Not fixed: a balanced or staged reset, or a plate short while en is low, belongs in the detector.
+     - The restart bench in ``make crossings`` (runs/crossings/restart.txt); listed in signoff/pending (enable_restart).
+   * - R20
+     - The input refresh removes Cr times the OTA offset as differential charge every ring period, so the loop locks about 2.8 offsets off zero.
+     - high
+     - Not fixed: a refresh that carries common-mode charge only.
+     - Row period_accuracy_mismatch (eight samples at tt).
+   * - R21
+     - At a loop gain of 0.43 acquisition after a 1 us ramp takes about 7 us at tt, the refresh leaves a 0.3% tail with a 3.3 us time constant, and the loop's bandwidth falls near the 100 kHz tone.
+     - medium
+     - The accuracy and tone windows start at 8 us and the line windows 6 us after each step.
+     - Rows period_accuracy, tone_baseline, supply_tone and ground_tone at every corner, and the step-halving record under runs/convergence.
+   * - R22
+     - Magic counts metal4 over metal3 through each MIM unit as plate-to-plate capacitance, which lengthens the period and does not follow the MIM corner.
+     - medium
+     - Cref is four units at reduced contact coverage (19 fF); the plates bench counts the coupling and the far-end trims balance it.
+     - Row plate_balance on the extracted detector (models configuration and signoff/bhisti_pd.toml).
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low
-     - Not fixed in this release.
-     - Listed in signoff/pending (ota_bench_load).
+     - The ota and transfer benches load the integrator with the detector, bhisti_driver and the ring (bhisti_vco).
+     - Rows ota_phase_margin, cmfb_phase_margin and transfer_charge.
    * - L2
      - The pol toggle and the end of xfer shared the ph4 edge, so their order rested on a flip-flop being slower than a gate.
      - low

@@ -171,13 +171,66 @@ def test_settle_time_fails_when_never_settled():
         meter.settle_time(points, 4e6, 1.0, 0.0)
 
 
+def kicked(period, count, step_pct, ratio, after=12):
+    """Regular edges, then detector cycles whose frequency error starts at step_pct and decays by ratio."""
+    edges = regular(period, count)
+    stop = edges[-1]
+    error = step_pct
+    for _ in range(after):
+        cycle_period = period / (1.0 + error / 100.0)
+        edges += [edges[-1] + cycle_period, edges[-1] + 2 * cycle_period]
+        error *= ratio
+    return edges, stop
+
+
 def test_lock_reports_error_against_the_reference():
-    edges = regular(252.5e-9, 400)
-    stop = edges[-1] * 1e6
-    figures = {"ramp_end_us": 0.0, "stop_us": stop, "tref_ns": 250.0}
+    edges, stop = kicked(252.5e-9, 401, 3.0, 0.6)
+    figures = {"ramp_end_us": 0.0, "stop_us": stop * 1e6, "kick_stop_us": stop * 1e6, "tref_ns": 250.0}
     result = meter.lock(edges, cycles(edges), figures)
     assert result["final_error_pct"] == pytest.approx(1.0, abs=1e-6)
     assert result["final_freq_mhz"] == pytest.approx(1e-6 / 252.5e-9)
+    assert result["loop_gain"] == pytest.approx(0.4, abs=1e-6)
+
+
+def decay_points(errors, baseline=4e6, start=10e-6):
+    period = 2 / baseline
+    return [(start + index * period, start + (index + 1) * period, baseline * (1 + error / 100))
+            for index, error in enumerate(errors)]
+
+
+@pytest.mark.parametrize("step, ratio", [(2.0, 0.6), (-2.0, 0.6), (2.0, 0.3), (3.0, -0.5)])
+def test_decay_ratio_of_a_geometric_series(step, ratio):
+    points = decay_points([step * ratio ** index for index in range(8)])
+    assert meter.decay_ratio(points, 4e6, 10e-6) == pytest.approx(ratio, abs=1e-9)
+
+
+def test_decay_starts_at_the_first_cycle_after_the_step():
+    # a cycle before the step, with a large error of its own, is left out
+    points = decay_points([5.0] + [2.0 * 0.5 ** index for index in range(6)], start=9.5e-6)
+    assert meter.decay_ratio(points, 4e6, 9.6e-6) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_decay_needs_enough_cycles():
+    with pytest.raises(meter.MeasureError):
+        meter.decay_ratio(decay_points([2.0, 1.0, 0.5]), 4e6, 10e-6)
+
+
+def test_decay_needs_a_step_that_moved_the_frequency():
+    with pytest.raises(meter.MeasureError):
+        meter.decay_ratio(decay_points([0.1 * 0.5 ** index for index in range(8)]), 4e6, 10e-6)
+
+
+def test_lock_without_a_step_gives_no_loop_gain():
+    edges = regular(250e-9, 401)
+    figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "tref_ns": 250.0}
+    assert "loop_gain" not in meter.lock(edges, cycles(edges), figures)
+
+
+def test_lock_with_a_step_too_close_to_the_end_fails():
+    edges, stop = kicked(250e-9, 401, 3.0, 0.6, after=3)
+    figures = {"ramp_end_us": 0.0, "stop_us": stop * 1e6, "kick_stop_us": stop * 1e6, "tref_ns": 250.0}
+    with pytest.raises(meter.MeasureError):
+        meter.lock(edges, cycles(edges), figures)
 
 
 @pytest.mark.parametrize("first, second", [(1.006, 0.992), (0.992, 1.006)])
@@ -374,6 +427,15 @@ def test_cycles_before_the_supply_ramp_ends_are_not_judged(tmp_path):
     assert measured_bad_cycles(tmp_path, edges, det, {"ramp_end_us": 0.5, **figures}) == 1
 
 
+def test_cycles_before_en_rises_are_not_judged(tmp_path):
+    # the same stray at 1.23 us, with the ramp over at 0.5 us and en rising at 2 us or at 1 us
+    edges = regular(250e-9, 60)
+    det = sorted(detector_edges(edges) + [edges[4] + 130e-9])
+    figures = {"ramp_end_us": 0.5, "window_start_us": 4.0, "window_stop_us": 14.0, "tref_ns": 250.0}
+    assert measured_bad_cycles(tmp_path, edges, det, {"enable_us": 2.0, **figures}) == 0
+    assert measured_bad_cycles(tmp_path, edges, det, {"enable_us": 1.0, **figures}) == 1
+
+
 def test_a_missed_toggle_after_the_ramp_counts(tmp_path):
     edges = regular(250e-9, 60)
     det = detector_edges(edges)
@@ -390,3 +452,62 @@ def test_a_run_without_its_ramp_end_fails(tmp_path):
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(meter.MeasureError):
         meter.measure("accuracy", str(tmp_path))
+
+
+# restart after en drops
+
+def restart_run(errors, period=250e-9, length=2e-6):
+    """Locked edges with a 2 us stop after 8, 13 and 18 us; the first detector cycle after each runs off by errors."""
+    drops = [8e-6, 13e-6, 18e-6]
+    edges, time = [], 100e-9
+    for start, error in zip(drops + [23e-6], [None] + list(errors)):
+        if error is not None:
+            time = start - 5e-6 + length + 50e-9
+            fast = period / (1 + error / 100)
+            edges += [time, time + fast]
+            time += 2 * fast
+        while time < start:
+            edges.append(time)
+            time += period
+    # even count per segment so every det edge sits on a clk_out edge
+    figures = {"base_start_us": 2, "drop_length_us": length * 1e6, "observe_us": 3, "stop_us": 23}
+    for slot, drop in zip(meter.DROPS, drops):
+        figures[f"drop_{slot}_us"] = drop * 1e6
+    return edges, figures
+
+
+def restart_cycles(edges, figures):
+    segments, current = [], []
+    for edge in edges:
+        if current and edge - current[-1] > 1e-6:
+            segments.append(current)
+            current = []
+        current.append(edge)
+    segments.append(current)
+    det = [edge + 0.3e-9 for segment in segments for edge in segment[::2]]
+    return meter.detector_cycles(edges, det, meter.drop_gaps(figures))
+
+
+@pytest.mark.parametrize("errors, expected", [((0.0, 0.4, -0.6), -0.6), ((0.0, -0.6, 0.4), -0.6),
+                                              ((0.8, 0.0, 0.0), 0.8)])
+def test_restart_picks_the_worst_cycle_after_each_drop(errors, expected):
+    edges, figures = restart_run(errors)
+    cycles = restart_cycles(edges, figures)
+    result = meter.restart(edges, cycles, figures)
+    assert result["worst_pct"] == pytest.approx(expected, abs=0.02)
+    assert result["base_freq_mhz"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_no_detector_cycle_spans_a_drop():
+    edges, figures = restart_run((0.0, 0.0, 0.0))
+    cycles = restart_cycles(edges, figures)
+    assert meter.bad_cycles(cycles) == 0
+    assert all(edges[last] - edges[first] < 1e-6 for first, last in cycles)
+
+
+def test_restart_without_a_drop_time_fails():
+    edges, figures = restart_run((0.0, 0.0, 0.0))
+    cycles = restart_cycles(edges, figures)
+    del figures["drop_reset_us"]
+    with pytest.raises(meter.MeasureError):
+        meter.restart(edges, cycles, figures)

@@ -20,7 +20,7 @@ def test_replica_matches_the_detector():
     for model in ("res_high_po", "cap_mim_m3_1"):
         drawn = set(sizes(detector, model))
         assert len(drawn) == 1, f"the detector's {model} devices differ in size: {drawn}"
-        assert sizes(replica, model) == list(drawn)
+        assert set(sizes(replica, model)) == drawn
 
 
 def test_replica_draws_no_mismatch():

@@ -9,6 +9,8 @@ import sys
 
 DETECTOR_PERIODS = 2
 MIN_PULSE = 5e-9
+DECAY_CYCLES = 5
+MIN_STEP_PCT = 0.5
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -108,18 +110,21 @@ class DetectorCycles(list):
         self.strays = strays
 
 
-def detector_cycles(clk_edges, det_edges):
+def detector_cycles(clk_edges, det_edges, gaps=()):
     """Detector cycles from det's rising edges.
 
     Both det and clk_out leave the ring's ph0 edge, so each det edge is paired
     with the nearest clk_out edge. A det edge with no clk_out edge within a
     quarter period is a stray: the sequencer moved off ph0. It is counted, and
-    no cycle is formed across it.
+    no cycle is formed across it, nor across the start of a gap in which en
+    held the clock.
     """
     if len(clk_edges) < 2:
         raise MeasureError("clk_out has fewer than two rising edges")
     cycles, strays, previous = [], 0, None
     for edge in det_edges:
+        if previous is not None and any(clk_edges[previous] < start and edge > start for start, _ in gaps):
+            previous = None
         nearest = min(range(len(clk_edges)), key=lambda index: abs(clk_edges[index] - edge))
         if nearest + 1 < len(clk_edges):
             local = clk_edges[nearest + 1] - clk_edges[nearest]
@@ -204,6 +209,22 @@ def peak_deviation_pct(points, baseline, start, stop):
     return signed_worst([100.0 * (frequency - baseline) / baseline for frequency in inside])
 
 
+def decay_ratio(points, baseline, start, count=DECAY_CYCLES):
+    """Least-squares ratio of each detector cycle's error to the one before, after a step at start.
+
+    The loop removes a share L of the error every detector cycle, so the errors
+    after a step form a geometric series of ratio 1 - L.
+    """
+    after = [frequency for begin, end, frequency in points if begin >= start][:count]
+    if len(after) < count:
+        raise MeasureError(f"only {len(after)} detector cycles after the step, {count} needed")
+    errors = [100.0 * (frequency - baseline) / baseline for frequency in after]
+    if abs(errors[0]) < MIN_STEP_PCT:
+        raise MeasureError(f"the step moved the frequency by {errors[0]:.3f}%, too little to judge the decay")
+    return (sum(a * b for a, b in zip(errors[1:], errors[:-1]))
+            / sum(error * error for error in errors[:-1]))
+
+
 # bench figures
 
 def accuracy(edges, cycles, figures):
@@ -227,7 +248,7 @@ def lock(edges, cycles, figures):
     reference = need(figures, "tref_ns") * 1e-9
     final_period, _ = mean_period(edges, cycles, stop - 10e-6, stop)
     points = cycle_frequencies(edges, cycles)
-    settle = settle_time(points, 1.0 / final_period, 1.0, ramp_end)
+    settle = settle_time([point for point in points if point[1] <= stop], 1.0 / final_period, 1.0, ramp_end)
     if settle > stop - 10e-6 - ramp_end:
         raise MeasureError("the frequency settles inside the final window, which cannot judge it")
     inside = edges_between(edges, stop - 10e-6, stop)
@@ -235,12 +256,17 @@ def lock(edges, cycles, figures):
         raise MeasureError("fewer than 16 periods in the last 10 us")
     first = (inside[8] - inside[0]) / 8
     last = (inside[-1] - inside[-9]) / 8
-    return {
+    result = {
         "settle_us": settle * 1e6,
         "final_freq_mhz": 1e-6 / final_period,
         "final_error_pct": period_error_pct(final_period, reference),
         "drift_pct": 100.0 * (first - last) / last,
     }
+    # a run that steps the integrator once locked gives the loop gain
+    if "kick_stop_us" in figures:
+        ratio = decay_ratio(points, 1.0 / final_period, need(figures, "kick_stop_us") * 1e-6)
+        result.update(decay_ratio=ratio, loop_gain=1.0 - ratio)
+    return result
 
 
 def line(edges, cycles, figures):
@@ -273,6 +299,29 @@ def tone(edges, cycles, figures):
     return result
 
 
+DROPS = ("detect", "transfer", "reset")
+
+
+def drop_gaps(figures):
+    """(start, end) of each interval with en low, from a restart run's figures."""
+    length = need(figures, "drop_length_us") * 1e-6
+    return [(need(figures, f"drop_{slot}_us") * 1e-6, need(figures, f"drop_{slot}_us") * 1e-6 + length)
+            for slot in DROPS]
+
+
+def restart(edges, cycles, figures):
+    drops = drop_gaps(figures)
+    observe = need(figures, "observe_us") * 1e-6
+    base_period, _ = mean_period(edges, cycles, need(figures, "base_start_us") * 1e-6, drops[0][0], even=True)
+    baseline = 1.0 / base_period
+    points = cycle_frequencies(edges, cycles)
+    result = {"base_freq_mhz": baseline * 1e-6}
+    for slot, (start, end) in zip(DROPS, drops):
+        result[f"worst_{slot}_pct"] = peak_deviation_pct(points, baseline, end, end + observe)
+    result["worst_pct"] = signed_worst([result[f"worst_{slot}_pct"] for slot in DROPS])
+    return result
+
+
 def temperature_drift(frequencies, nominal=27):
     """Largest change of frequency from its value at the nominal temperature, signed, in percent."""
     if nominal not in frequencies:
@@ -284,7 +333,7 @@ def temperature_drift(frequencies, nominal=27):
                          for temperature, frequency in sorted(frequencies.items()) if temperature != nominal])
 
 
-BENCHES = {"accuracy": accuracy, "lock": lock, "line": line, "tone": tone}
+BENCHES = {"accuracy": accuracy, "lock": lock, "line": line, "tone": tone, "restart": restart}
 
 # the part of each run whose clk_out pulses are judged
 SPANS = {
@@ -292,6 +341,7 @@ SPANS = {
     "lock": ("ramp_end_us", "stop_us"),
     "line": ("low_start_us", "high_stop_us"),
     "tone": ("base_start_us", "gnd_stop_us"),
+    "restart": ("ramp_end_us", "stop_us"),
 }
 
 
@@ -304,11 +354,14 @@ def measure(bench, folder):
         raise MeasureError(f"clk_out has only {len(edges)} rising edges")
     start, stop = (need(figures, name) * 1e-6 for name in SPANS[bench])
     check_pulses(edges, falling_edges(times, values, level), start, stop)
-    # below the specified supply, during the power-up ramp, det and clk_out are not judged
-    ramp_end = need(figures, "ramp_end_us") * 1e-6
+    # below the specified supply, during the power-up ramp, and before en rises, det and clk_out are not judged
+    enable = need(figures, "enable_us") if "enable_us" in figures else 0.0
+    ramp_end = max(need(figures, "ramp_end_us"), enable) * 1e-6
     times, values = read_trace(os.path.join(folder, "det.txt"))
     det_edges = [edge for edge in rising_edges(times, values, level) if edge >= ramp_end]
-    cycles = detector_cycles(edges, det_edges)
+    # with en low the clock stops, and no detector cycle is formed across that gap
+    gaps = drop_gaps(figures) if bench == "restart" else []
+    cycles = detector_cycles(edges, det_edges, gaps)
     if len(cycles) < 2:
         raise MeasureError(f"det shows only {len(cycles)} detector cycles")
     result = BENCHES[bench](edges, cycles, figures)

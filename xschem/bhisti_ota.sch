@@ -86,14 +86,6 @@ C {devices/lab_pin.sym} 1920 330 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l43 lab=vctl}
 C {devices/lab_pin.sym} 1920 300 0 1 {name=l44 lab=VSS}
 T {sink, CMFB sets it within 20 mV of nbias} 1960 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 300 0 0 {name=CIP model=cap_mim_m3_1 W=63.2 L=63.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 270 0 1 {name=l45 lab=inp}
-C {devices/lab_pin.sym} 2300 330 0 1 {name=l46 lab=outn}
-T {Cint 8 pF for the loop gain, bottom plate on the output} 2360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=CIN model=cap_mim_m3_1 W=63.2 L=63.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 470 0 1 {name=l47 lab=inn}
-C {devices/lab_pin.sym} 300 530 0 1 {name=l48 lab=outp}
-T {Cint 8 pF for the loop gain, bottom plate on the output} 360 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 500 0 0 {name=CCP model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 470 0 1 {name=l49 lab=vctl}
 C {devices/lab_pin.sym} 700 530 0 1 {name=l50 lab=outp}
@@ -206,27 +198,139 @@ C {devices/lab_pin.sym} 1120 1130 0 1 {name=l118 lab=vcmi}
 C {devices/lab_pin.sym} 1080 1100 0 0 {name=l119 lab=xn}
 C {devices/lab_pin.sym} 1120 1100 0 1 {name=l120 lab=xn}
 T {pseudo-resistor, above 1 Gohm near zero bias} 1160 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1100 0 0 {name=CWOUTP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 1070 0 1 {name=l121 lab=outp}
-C {devices/lab_pin.sym} 1500 1130 0 1 {name=l122 lab=VSS}
-T {wire estimate, output to Cint and driver} 1560 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 1100 0 0 {name=CWOUTN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 1070 0 1 {name=l123 lab=outn}
-C {devices/lab_pin.sym} 1900 1130 0 1 {name=l124 lab=VSS}
-T {wire estimate, output to Cint and driver} 1960 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 1100 0 0 {name=CWINP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 1070 0 1 {name=l125 lab=inp}
-C {devices/lab_pin.sym} 2300 1130 0 1 {name=l126 lab=VSS}
-T {wire estimate, summing node} 2360 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1300 0 0 {name=CWINN m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1270 0 1 {name=l127 lab=inn}
-C {devices/lab_pin.sym} 300 1330 0 1 {name=l128 lab=VSS}
-T {wire estimate, summing node} 360 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 1300 0 0 {name=CWF1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 1270 0 1 {name=l129 lab=f1}
-C {devices/lab_pin.sym} 700 1330 0 1 {name=l130 lab=VSS}
-T {wire estimate, folding node} 760 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 1300 0 0 {name=CWF2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 1270 0 1 {name=l131 lab=f2}
-C {devices/lab_pin.sym} 1100 1330 0 1 {name=l132 lab=VSS}
-T {wire estimate, folding node} 1160 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1500 0 0 {name=CIP1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1470 0 1 {name=l317 lab=inp}
+C {devices/lab_pin.sym} 300 1530 0 1 {name=l318 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=CIP2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1470 0 1 {name=l319 lab=inp}
+C {devices/lab_pin.sym} 700 1530 0 1 {name=l320 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1500 0 0 {name=CIP3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1470 0 1 {name=l321 lab=inp}
+C {devices/lab_pin.sym} 1100 1530 0 1 {name=l322 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=CIP4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1470 0 1 {name=l323 lab=inp}
+C {devices/lab_pin.sym} 1500 1530 0 1 {name=l324 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1500 0 0 {name=CIP5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1470 0 1 {name=l325 lab=inp}
+C {devices/lab_pin.sym} 1900 1530 0 1 {name=l326 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=CIP6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1470 0 1 {name=l327 lab=inp}
+C {devices/lab_pin.sym} 2300 1530 0 1 {name=l328 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=CIP7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1670 0 1 {name=l329 lab=inp}
+C {devices/lab_pin.sym} 300 1730 0 1 {name=l330 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1700 0 0 {name=CIP8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1670 0 1 {name=l331 lab=inp}
+C {devices/lab_pin.sym} 700 1730 0 1 {name=l332 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1700 0 0 {name=CIP9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1670 0 1 {name=l333 lab=inp}
+C {devices/lab_pin.sym} 1100 1730 0 1 {name=l334 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1700 0 0 {name=CIP10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1670 0 1 {name=l335 lab=inp}
+C {devices/lab_pin.sym} 1500 1730 0 1 {name=l336 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1700 0 0 {name=CIP11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1670 0 1 {name=l337 lab=inp}
+C {devices/lab_pin.sym} 1900 1730 0 1 {name=l338 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1700 0 0 {name=CIP12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1670 0 1 {name=l339 lab=inp}
+C {devices/lab_pin.sym} 2300 1730 0 1 {name=l340 lab=outn}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1900 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1870 0 1 {name=l341 lab=inn}
+C {devices/lab_pin.sym} 300 1930 0 1 {name=l342 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1900 0 0 {name=CIN2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1870 0 1 {name=l343 lab=inn}
+C {devices/lab_pin.sym} 700 1930 0 1 {name=l344 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1900 0 0 {name=CIN3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1870 0 1 {name=l345 lab=inn}
+C {devices/lab_pin.sym} 1100 1930 0 1 {name=l346 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1900 0 0 {name=CIN4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1870 0 1 {name=l347 lab=inn}
+C {devices/lab_pin.sym} 1500 1930 0 1 {name=l348 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1900 0 0 {name=CIN5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1870 0 1 {name=l349 lab=inn}
+C {devices/lab_pin.sym} 1900 1930 0 1 {name=l350 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1900 0 0 {name=CIN6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1870 0 1 {name=l351 lab=inn}
+C {devices/lab_pin.sym} 2300 1930 0 1 {name=l352 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2100 0 0 {name=CIN7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2070 0 1 {name=l353 lab=inn}
+C {devices/lab_pin.sym} 300 2130 0 1 {name=l354 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2100 0 0 {name=CIN8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2070 0 1 {name=l355 lab=inn}
+C {devices/lab_pin.sym} 700 2130 0 1 {name=l356 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2100 0 0 {name=CIN9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2070 0 1 {name=l357 lab=inn}
+C {devices/lab_pin.sym} 1100 2130 0 1 {name=l358 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2100 0 0 {name=CIN10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2070 0 1 {name=l359 lab=inn}
+C {devices/lab_pin.sym} 1500 2130 0 1 {name=l360 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2100 0 0 {name=CIN11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2070 0 1 {name=l361 lab=inn}
+C {devices/lab_pin.sym} 1900 2130 0 1 {name=l362 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 2100 0 0 {name=CIN12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 2070 0 1 {name=l363 lab=inn}
+C {devices/lab_pin.sym} 2300 2130 0 1 {name=l364 lab=outp}
+T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2300 0 0 {name=CRP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2270 0 1 {name=l365 lab=rp}
+C {devices/lab_pin.sym} 300 2330 0 1 {name=l366 lab=VSS}
+T {input refresh, 1.8 pF against 21.9 pF each ring period, time constant 3 to 4 us} 360 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2300 0 0 {name=CRN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2270 0 1 {name=l367 lab=rn}
+C {devices/lab_pin.sym} 700 2330 0 1 {name=l368 lab=VSS}
+T {input refresh, 1.8 pF against 21.9 pF each ring period, time constant 3 to 4 us} 760 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2300 0 0 {name=CV1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2270 0 1 {name=l369 lab=vcmi}
+C {devices/lab_pin.sym} 1100 2330 0 1 {name=l370 lab=VSS}
+T {vcmi reservoir, holds the refresh charge against the 0.55 Mohm source} 1160 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2300 0 0 {name=CV2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2270 0 1 {name=l371 lab=vcmi}
+C {devices/lab_pin.sym} 1500 2330 0 1 {name=l372 lab=VSS}
+T {vcmi reservoir, holds the refresh charge against the 0.55 Mohm source} 1560 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2300 0 0 {name=MRVP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2270 0 1 {name=l373 lab=rp}
+C {devices/lab_pin.sym} 1920 2330 0 1 {name=l374 lab=vcmi}
+C {devices/lab_pin.sym} 1880 2300 0 0 {name=l375 lab=cm1}
+C {devices/lab_pin.sym} 1920 2300 0 1 {name=l376 lab=VSS}
+T {lvt as the transfer switches, 1.8 pF within the cm1 slot at ss, -40 C} 1960 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 2300 0 0 {name=MRIP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2270 0 1 {name=l377 lab=rp}
+C {devices/lab_pin.sym} 2320 2330 0 1 {name=l378 lab=inp}
+C {devices/lab_pin.sym} 2280 2300 0 0 {name=l379 lab=cm2}
+C {devices/lab_pin.sym} 2320 2300 0 1 {name=l380 lab=VSS}
+T {lvt as the transfer switches; shares in cm2, never during transfer} 2360 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2500 0 0 {name=MRVN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2470 0 1 {name=l381 lab=rn}
+C {devices/lab_pin.sym} 320 2530 0 1 {name=l382 lab=vcmi}
+C {devices/lab_pin.sym} 280 2500 0 0 {name=l383 lab=cm1}
+C {devices/lab_pin.sym} 320 2500 0 1 {name=l384 lab=VSS}
+T {lvt as the transfer switches, 1.8 pF within the cm1 slot at ss, -40 C} 360 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2500 0 0 {name=MRIN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2470 0 1 {name=l385 lab=rn}
+C {devices/lab_pin.sym} 720 2530 0 1 {name=l386 lab=inn}
+C {devices/lab_pin.sym} 680 2500 0 0 {name=l387 lab=cm2}
+C {devices/lab_pin.sym} 720 2500 0 1 {name=l388 lab=VSS}
+T {lvt as the transfer switches; shares in cm2, never during transfer} 760 2440 0 0 0.2 0.2 {}

@@ -16,48 +16,6 @@ C {devices/ipin.sym} 0 160 0 0 {name=p9 lab=pol}
 C {devices/ipin.sym} 0 180 0 0 {name=p10 lab=pol_b}
 C {devices/iopin.sym} 0 200 0 0 {name=p11 lab=outp}
 C {devices/iopin.sym} 0 220 0 0 {name=p12 lab=outn}
-C {sky130_fd_pr/res_high_po.sym} 300 100 0 0 {name=RA W=0.6 L=163.83 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 70 0 1 {name=l1 lab=fa}
-C {devices/lab_pin.sym} 300 130 0 1 {name=l2 lab=pp}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l3 lab=VSS}
-T {leg A, 90.2 kohm with its head, 2 ln2 R Cref = 250 ns at tt} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RB W=0.6 L=163.83 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 70 0 1 {name=l4 lab=fb}
-C {devices/lab_pin.sym} 700 130 0 1 {name=l5 lab=pn}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l6 lab=VSS}
-T {leg B, same as leg A} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=CA model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 70 0 1 {name=l7 lab=pp}
-C {devices/lab_pin.sym} 1100 130 0 1 {name=l8 lab=pn}
-T {Cref half, 1 pF, bottom plate on pn} 1160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=CB model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 70 0 1 {name=l9 lab=pn}
-C {devices/lab_pin.sym} 1500 130 0 1 {name=l10 lab=pp}
-T {Cref half, 1 pF, bottom plate on pp} 1560 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 100 0 0 {name=CPP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 70 0 1 {name=l11 lab=pp}
-C {devices/lab_pin.sym} 1900 130 0 1 {name=l12 lab=VSS}
-T {wire estimate, MIM bottom plate of one half on pp} 1960 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 100 0 0 {name=CPN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 70 0 1 {name=l13 lab=pn}
-C {devices/lab_pin.sym} 2300 130 0 1 {name=l14 lab=VSS}
-T {wire estimate, MIM bottom plate of one half on pn} 2360 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 300 0 0 {name=CWP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 270 0 1 {name=l15 lab=pp}
-C {devices/lab_pin.sym} 300 330 0 1 {name=l16 lab=VSS}
-T {wire estimate, plate p routing} 360 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 300 0 0 {name=CWN m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 270 0 1 {name=l17 lab=pn}
-C {devices/lab_pin.sym} 700 330 0 1 {name=l18 lab=VSS}
-T {wire estimate, plate n routing} 760 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 300 0 0 {name=CWA m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 270 0 1 {name=l19 lab=fa}
-C {devices/lab_pin.sym} 1100 330 0 1 {name=l20 lab=VSS}
-T {wire estimate, far end A} 1160 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 300 0 0 {name=CWB m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 270 0 1 {name=l21 lab=fb}
-C {devices/lab_pin.sym} 1500 330 0 1 {name=l22 lab=VSS}
-T {wire estimate, far end B} 1560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 300 0 0 {name=MPA L=0.25 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 270 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1920 330 0 1 {name=l24 lab=fa}
@@ -202,30 +160,18 @@ C {devices/lab_pin.sym} 1520 1130 0 1 {name=l116 lab=dn}
 C {devices/lab_pin.sym} 1480 1100 0 0 {name=l117 lab=rst}
 C {devices/lab_pin.sym} 1520 1100 0 1 {name=l118 lab=VSS}
 T {rst, next to plate n} 1560 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1100 0 0 {name=MDPP L=0.25 W=40.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1070 0 1 {name=l119 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1100 0 0 {name=MDXP L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1070 0 1 {name=l119 lab=pp}
 C {devices/lab_pin.sym} 1920 1130 0 1 {name=l120 lab=pp}
-C {devices/lab_pin.sym} 1880 1100 0 0 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 1920 1100 0 1 {name=l122 lab=VDD}
-T {dummy, off; balances far-end charge and switch injection} 1960 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1100 0 0 {name=MDNP L=0.15 W=13.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1070 0 1 {name=l123 lab=pp}
-C {devices/lab_pin.sym} 2320 1130 0 1 {name=l124 lab=VSS}
-C {devices/lab_pin.sym} 2280 1100 0 0 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 1880 1100 0 0 {name=l121 lab=xfer_b}
+C {devices/lab_pin.sym} 1920 1100 0 1 {name=l122 lab=VSS}
+T {dummy on plate p, shorted, on xfer_b; its channel charge returns the xfer and det injection that the reset would lose, so about 3/4 of XMXP} 1960 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1100 0 0 {name=MDXN L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1070 0 1 {name=l123 lab=pn}
+C {devices/lab_pin.sym} 2320 1130 0 1 {name=l124 lab=pn}
+C {devices/lab_pin.sym} 2280 1100 0 0 {name=l125 lab=xfer_b}
 C {devices/lab_pin.sym} 2320 1100 0 1 {name=l126 lab=VSS}
-T {dummy, off; balances far-end charge and switch injection} 2360 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MDPN L=0.25 W=40.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l127 lab=VDD}
-C {devices/lab_pin.sym} 320 1330 0 1 {name=l128 lab=pn}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 320 1300 0 1 {name=l130 lab=VDD}
-T {dummy, off; balances far-end charge and switch injection} 360 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1300 0 0 {name=MDNN L=0.15 W=13.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1270 0 1 {name=l131 lab=pn}
-C {devices/lab_pin.sym} 720 1330 0 1 {name=l132 lab=VSS}
-C {devices/lab_pin.sym} 680 1300 0 0 {name=l133 lab=VSS}
-C {devices/lab_pin.sym} 720 1300 0 1 {name=l134 lab=VSS}
-T {dummy, off; balances far-end charge and switch injection} 760 1240 0 0 0.2 0.2 {}
+T {dummy on plate n, same as MDXP} 2360 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1300 0 0 {name=MXP L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1270 0 1 {name=l135 lab=pp}
 C {devices/lab_pin.sym} 1120 1330 0 1 {name=l136 lab=tp}
@@ -262,3 +208,71 @@ C {devices/lab_pin.sym} 720 1530 0 1 {name=l156 lab=outp}
 C {devices/lab_pin.sym} 680 1500 0 0 {name=l157 lab=pol}
 C {devices/lab_pin.sym} 720 1500 0 1 {name=l158 lab=VSS}
 T {n to outp in polarity 1; lvt, near threshold at VDD/2 at ss, -40 C, so wide} 760 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1700 0 0 {name=RA1 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1670 0 1 {name=l201 lab=pp}
+C {devices/lab_pin.sym} 300 1730 0 1 {name=l202 lab=a1}
+C {devices/lab_pin.sym} 280 1700 0 0 {name=l203 lab=VSS}
+T {leg A, segment 1 of 4; w 0.69 is the kit generator's, 4 x 22.72 kohm = 90.9 kohm, 2 ln2 R Cref = 250 ns at tt} 360 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 1700 0 0 {name=RA2 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1670 0 1 {name=l204 lab=a1}
+C {devices/lab_pin.sym} 700 1730 0 1 {name=l205 lab=a2}
+C {devices/lab_pin.sym} 680 1700 0 0 {name=l206 lab=VSS}
+T {leg A, segment 2 of 4, same as RA1} 760 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 1700 0 0 {name=RA3 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 1670 0 1 {name=l207 lab=a2}
+C {devices/lab_pin.sym} 1100 1730 0 1 {name=l208 lab=a3}
+C {devices/lab_pin.sym} 1080 1700 0 0 {name=l209 lab=VSS}
+T {leg A, segment 3 of 4, same as RA1} 1160 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1700 0 0 {name=RA4 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 1670 0 1 {name=l210 lab=a3}
+C {devices/lab_pin.sym} 1500 1730 0 1 {name=l211 lab=fa}
+C {devices/lab_pin.sym} 1480 1700 0 0 {name=l212 lab=VSS}
+T {leg A, segment 4 of 4, same as RA1} 1560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 1700 0 0 {name=RB1 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 1670 0 1 {name=l213 lab=pn}
+C {devices/lab_pin.sym} 1900 1730 0 1 {name=l214 lab=b1}
+C {devices/lab_pin.sym} 1880 1700 0 0 {name=l215 lab=VSS}
+T {leg B, segment 1 of 4; w 0.69 is the kit generator's, 4 x 22.72 kohm = 90.9 kohm, 2 ln2 R Cref = 250 ns at tt} 1960 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 1700 0 0 {name=RB2 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2300 1670 0 1 {name=l216 lab=b1}
+C {devices/lab_pin.sym} 2300 1730 0 1 {name=l217 lab=b2}
+C {devices/lab_pin.sym} 2280 1700 0 0 {name=l218 lab=VSS}
+T {leg B, segment 2 of 4, same as RB1} 2360 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1900 0 0 {name=RB3 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1870 0 1 {name=l219 lab=b2}
+C {devices/lab_pin.sym} 300 1930 0 1 {name=l220 lab=b3}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l221 lab=VSS}
+T {leg B, segment 3 of 4, same as RB1} 360 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 1900 0 0 {name=RB4 W=0.69 L=47.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1870 0 1 {name=l222 lab=b3}
+C {devices/lab_pin.sym} 700 1930 0 1 {name=l223 lab=fb}
+C {devices/lab_pin.sym} 680 1900 0 0 {name=l224 lab=VSS}
+T {leg B, segment 4 of 4, same as RB1} 760 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MTA L=0.15 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l127 lab=fa}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l128 lab=fa}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=l130 lab=VSS}
+T {far-end trim A, off; far-end charge against the extracted plate capacitance and plate-to-plate coupling, net term near 0} 360 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1300 0 0 {name=MTB L=0.15 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1270 0 1 {name=l131 lab=fb}
+C {devices/lab_pin.sym} 720 1330 0 1 {name=l132 lab=fb}
+C {devices/lab_pin.sym} 680 1300 0 0 {name=l133 lab=VSS}
+C {devices/lab_pin.sym} 720 1300 0 1 {name=l134 lab=VSS}
+T {far-end trim B, same as MTA} 760 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2500 0 0 {name=CA0 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2470 0 1 {name=l301 lab=pp}
+C {devices/lab_pin.sym} 300 2530 0 1 {name=l302 lab=pn}
+T {Cref half A, unit 1 of 2, 0.5 pF, bottom plate on pn; two units a half for a common-centroid quad} 360 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2500 0 0 {name=CA1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2470 0 1 {name=l303 lab=pp}
+C {devices/lab_pin.sym} 700 2530 0 1 {name=l304 lab=pn}
+T {Cref half A, unit 2 of 2, same as CA0} 760 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2500 0 0 {name=CB0 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2470 0 1 {name=l305 lab=pn}
+C {devices/lab_pin.sym} 1100 2530 0 1 {name=l306 lab=pp}
+T {Cref half B, unit 1 of 2, 0.5 pF, bottom plate on pp; two units a half for a common-centroid quad} 1160 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2500 0 0 {name=CB1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2470 0 1 {name=l307 lab=pn}
+C {devices/lab_pin.sym} 1500 2530 0 1 {name=l308 lab=pp}
+T {Cref half B, unit 2 of 2, same as CB0} 1560 2440 0 0 0.2 0.2 {}

@@ -26,6 +26,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **PMOS leakage at ff, 125 C.** A pfet_01v8 at L=0.15 leaks 224 nA/um there. The rail switch put 3.4 uA into the floating far end, a 67 mV start error and about 2.4% of period. Every PMOS on a plate or far end is now L=0.25 (0.04 nA/um).
 
+**Transfer charge lifted the integrator inputs.** The reset destroyed the charge that the transfer switches left on the plates, and the PMOS rail switch injected more than the NMOS when det opened. Together that was 31 to 37 fC of common-mode charge each detector cycle (about 65 nA), which held the integrator's inputs 60 to 85 mV above vcmi. Shorted lvt dummies on the plates, clocked by xfer_b, give it back, which leaves -5 to +8 fC on the extracted detector.
+
+**Extracted MIM units added Cref.** Magic counts metal4 over metal3 through the MIM as capacitance between the plates, 11 fF a unit with full contact coverage, so eight small units would have lengthened the period by 1.7%. The detector uses four units at reduced contact coverage (19 fF in all), and the plates bench counts that coupling in its net term, against which the far-end trims are set.
+
 **Transfer switches at threshold.** Body effect at VDD/2 brought 4 um lvt transfer switches to threshold at ss, -40 C, and only 64% of the charge moved. They are now 16 um wide (90%).
 
 ## Ring driver and VCO (bhisti_driver, bhisti_vco)
@@ -40,10 +44,14 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Driver headroom at ff, 125 C.** The load diode of the pair's second drain carried no current at full control (40 mV of headroom). That drain now goes to VDD, and the footer reference's cascode is four times wider.
 
-**Still open: the ring stops at fs, 125 C, 1.98 V** with the control at -0.5 V or below, because the lvt PMOS leakage equals the floor current. Ring PMOS at L=1 cured it but widened the spread over the corners, so it was not taken.
+**Restorer edges and duty.** The DCVSL restorer pulled its latch nodes down through lvt NMOS but up only through PMOS loads of L=10. One ph edge took up to 30 ns, duty was 17 to 35%, that edge's delay moved by 23 to 120 ns/V, and at fs, -40 C on the floor swing it gave extra edges. Each restorer is now a PMOS-input comparator on its stage's two nodes, with mirrored pull-up and pull-down and a cross-coupled load, giving duty of 47.7 to 52.2% and edges of 0.3 to 0.46 ns at tt, ss_cold and ff_hot.
+
+**Still open: the ring stops at fs, 125 C, 1.98 V** at the control floor. The lvt ring PMOS carry the floor current with Vsg near zero and the stage gain falls too low. Three times the floor current does not restart it, and the 4.5 times that does puts fmin at 3.4 MHz at tt. Ring PMOS at L=1 cured it but widened the spread over the corners, so it was not taken.
 
 
 **Slewing at 12 uA.** A 12 uA OTA could not move a 2 pF sample in 94 ns (52% moved at ss, -40 C). The OTA now draws 27 uA, which moves about 89% of a 210 mV sample in the slot and 96% or more of a 90 to 150 mV one.
+
+**Input refresh multiplies the OTA offset.** A refresh of 1.8 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2, holds the input common mode within 2 mV of vcmi at every corner. Each share also removes Cr times the input offset as differential charge, so the loop locks about 2.8 offsets off zero, and two tt mismatch samples of a partial accuracy run read -1.05% and -1.26%. A refresh that injects common-mode charge only, through matched capacitors from one node, is the fix to try.
 
 **Input common mode left to drift.** With only pseudo-resistors and the plates' stray charge to hold them, the integrator's inputs are still 119 to 145 mV above vcmi 90 us after power-up. A switched-capacitor refresh (0.5 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2) brought that to +16.5 mV at tt and +12.5 mV at ss, -40 C in the lock bench. With the refresh in place, though, the whole-circuit tone bench at tt showed excursions of several detector cycles during the ground tone (45% peak) that the runs without it did not show, and the line bench at ff_hot read -4%. The refresh was taken out of this release until that is understood. A common-mode current of about 50 nA into the inputs, from the detector, also remains to be found; with the refresh it pulled vcmi about 29 mV above VDD/2 through its 0.55 Mohm source.
 
@@ -56,6 +64,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Closed latch flipped by its own D input.** With the latch sequencer and the kit's cell netlist, a closed latch still lost its state at 0.3 ns steps when the latch it feeds opened and moved its D input, in eight of 29 detector cycles of a 12 us accuracy run at tt. The cell netlist gives the inner nodes gate capacitance alone, so in a 0.3 ns step they follow their neighbours like a DC solution and the bistable can land either way. The kit cells are now simulated extracted (junctions and wiring), and no cycle was missed in 16 us at tt with limits of 0.3 ns or 0.15 ns. At a 0.6 ns limit one toggle was still missed, so the limit stays at 0.3 ns.
 
 **Closed latch flipped as its window closed.** With extracted cells and the trapezoidal rule, the first whole runs at 0.3 ns still held rare bad cycles: one in the 31 us line run at tt (at 27.72 us, 1.98 V), one in eight mismatch samples at tt and one or two in 12 us at ff_hot. At 1.98 V the detect window fell from 1.98 V to 0 V inside one 0.3 ns step, and in the same step the detect latch, closed with its D input steady at 1, fell to 0; the saved nodes rang from step to step with alternating sign, the trapezoidal rule's mark on stiff nodes. The latch then started an extra transfer slot, which moved the ring by 17% for a detector cycle. The whole-circuit benches now integrate with Gear, which damps that ringing: the same three decks ran with no bad cycle, and with Gear 0.3 ns agrees with 0.15 ns within 0.04% at tt and ff_hot (runs/convergence). Setting the truncation-error factor trtol to 1 also removed the bad cycles, at 15 to 40% more CPU time.
+
+**Restart against a stale sample.** With en dropped for 2 us once locked (restart bench, tt), the first detector cycle after en returned ran 2.4% fast when en had fallen in detect and 2.1% fast when it had fallen in reset, and 0.1% when it had fallen in transfer. In the first two cases Cref is left holding most of a reset of the old polarity, and the first reset after en, which always runs with polarity 1, swings it by about 3.5 V. The reset pulls one plate down faster than it pulls the other up, so that plate reaches -0.5 V, where the off lvt transfer switch conducts and passes about 0.15 pC into the integrator. The first transfer then removes it. Still open: the sequencer cannot know the stale polarity after en low without a state that starts unknown, so the fix belongs in the detector's reset (a balanced or staged reset, or a plate short while en is low).
+
+**Start-up edges counted as bad cycles.** At ss, -40 C the ring's phases come out of order for a few hundred nanoseconds after a 1 us supply ramp, and with en tied to the supply the sequencer placed a det edge 130 ns off clk_out. The accuracy, line, tone and ripple benches now raise en 0.5 us after the supply ramp ends, as an integrator would after its own power-on reset, and judge det from there. The lock bench still ramps en with the supply.
 
 ## Benches
 
