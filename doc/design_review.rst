@@ -115,18 +115,18 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R17
      - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
      - high
-     - Whole-circuit runs shortened to 12 us (accuracy), 40 us (lock), 31 us (line) and 30 us (tone), with Gear at a 0.3 ns step limit.
-     - The CPU time of every bench in the CI run (runs/cpu_times.md) and the recorded time of a whole CI run with its total (runs/ci_time.md): 17 min 56 s and 103 CPU minutes by /usr/bin/time for the CI run of commit 14c16c9 on eight cores.
+     - The first release shortened the whole-circuit runs to 12 us (accuracy), 40 us (lock), 31 us (line) and 30 us (tone). With the detector and integrator extracted and the lower loop gain (R21) the runs are 14, 44, 35 and 32 us, and the cost of a simulated microsecond about doubled, so this release does not meet the budget.
+     - runs/cpu_times.md (294 minutes of ngspice analysis in the run of commit 7600fb0's tree) and runs/ci_time.md; listed in signoff/pending (ci_budget).
    * - R18
      - CPU ripple in step with clk_out shifts the locked frequency, because the reset stores the rail at the same phase every cycle (the same case as C3).
      - medium
      - Not in the specification's rows; not fixed (see C3).
      - The ripple_clk and ripple_half runs in ``make crossings``; listed in signoff/pending (ripple_at_clk_out).
    * - R19
-     - With en dropped in detect or in reset, the first reset after en swings Cref by about 3.5 V against its stale sample; one plate reaches -0.5 V, the off transfer switch conducts, and the first detector cycle after en ran 2.4% fast at tt.
+     - With en dropped in detect or in reset, the first reset after en swung Cref by about 3.5 V against its stale sample; one plate reached -0.5 V, the off transfer switch conducted, and the first detector cycle after en ran 2.4% fast at tt. This was seen before the plate dummies and the new integrator went in.
      - medium
-     - Not fixed: a balanced or staged reset, or a plate short while en is low, belongs in the detector.
-     - The restart bench in ``make crossings`` (runs/crossings/restart.txt); listed in signoff/pending (enable_restart).
+     - No change aimed at it. With the landed detector and integrator the restart run reads -0.15% at tt and -0.12% at ff_hot for the worst cycle after any of the three drops; a balanced or staged reset stays the remedy if it returns.
+     - The restart bench in ``make crossings`` (runs/crossings/restart.txt, tt and ff_hot).
    * - R20
      - The input refresh removes Cr times the OTA offset as differential charge every ring period, so the loop locks about 2.8 offsets off zero.
      - high

@@ -65,9 +65,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Closed latch flipped as its window closed.** With extracted cells and the trapezoidal rule, the first whole runs at 0.3 ns still held rare bad cycles: one in the 31 us line run at tt (at 27.72 us, 1.98 V), one in eight mismatch samples at tt and one or two in 12 us at ff_hot. At 1.98 V the detect window fell from 1.98 V to 0 V inside one 0.3 ns step, and in the same step the detect latch, closed with its D input steady at 1, fell to 0; the saved nodes rang from step to step with alternating sign, the trapezoidal rule's mark on stiff nodes. The latch then started an extra transfer slot, which moved the ring by 17% for a detector cycle. The whole-circuit benches now integrate with Gear, which damps that ringing: the same three decks ran with no bad cycle, and with Gear 0.3 ns agrees with 0.15 ns within 0.04% at tt and ff_hot (runs/convergence). Setting the truncation-error factor trtol to 1 also removed the bad cycles, at 15 to 40% more CPU time.
 
-**Restart against a stale sample.** With en dropped for 2 us once locked (restart bench, tt), the first detector cycle after en returned ran 2.4% fast when en had fallen in detect and 2.1% fast when it had fallen in reset, and 0.1% when it had fallen in transfer. In the first two cases Cref is left holding most of a reset of the old polarity, and the first reset after en, which always runs with polarity 1, swings it by about 3.5 V. The reset pulls one plate down faster than it pulls the other up, so that plate reaches -0.5 V, where the off lvt transfer switch conducts and passes about 0.15 pC into the integrator. The first transfer then removes it. Still open: the sequencer cannot know the stale polarity after en low without a state that starts unknown, so the fix belongs in the detector's reset (a balanced or staged reset, or a plate short while en is low).
+**Restart against a stale sample.** With en dropped for 2 us once locked (restart bench, tt), the first detector cycle after en returned ran 2.4% fast when en had fallen in detect and 2.1% fast when it had fallen in reset, and 0.1% when it had fallen in transfer. In the first two cases Cref is left holding most of a reset of the old polarity, and the first reset after en, which always runs with polarity 1, swings it by about 3.5 V. The reset pulls one plate down faster than it pulls the other up, so that plate reaches -0.5 V, where the off lvt transfer switch conducts and passes about 0.15 pC into the integrator. The first transfer then removes it. This was seen before the plate dummies and the new integrator went in; with the landed blocks the same run reads -0.15% at tt and -0.12% at ff_hot (runs/crossings/restart.txt). No change was aimed at it, so a balanced or staged reset stays the remedy if it returns.
 
 **Start-up edges counted as bad cycles.** At ss, -40 C the ring's phases come out of order for a few hundred nanoseconds after a 1 us supply ramp, and with en tied to the supply the sequencer placed a det edge 130 ns off clk_out. The accuracy, line, tone and ripple benches now raise en 0.5 us after the supply ramp ends, as an integrator would after its own power-on reset, and judge det from there. The lock bench still ramps en with the supply.
+
+**CI over its CPU budget.** With the detector and integrator extracted, a simulated microsecond of the whole circuit costs about twice what it did on schematics, and the lower loop gain lengthened the benches, so the signoff run summed 294 minutes of ngspice analysis against a budget of 180. Not fixed in this release.
 
 ## Benches
 
