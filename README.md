@@ -86,7 +86,7 @@ How the whole-circuit runs are made: the sequencer's kit cells run extracted (ju
 Known limits of this release:
 - The loop gain is 0.24 to 0.37 (row loop_gain), as the design review asked, but at that gain the loop settles more slowly and its bandwidth at ss_cold is below the 100 kHz tone: line_regulation misses at ss_cold and ff_hot, supply_tone and ground_tone at ss_cold, and tone_baseline at every corner (signoff/pending gives each figure and cause).
 - At ff_hot the loop locks at -0.65 V of control, outside the middle half of the driver's range (locked_control).
-- The whole CI run needs about 294 CPU minutes (runs/cpu_times.md), over the 180-minute budget, because the extracted blocks roughly double the cost of a simulated microsecond (listed as ci_budget).
+- The whole CI run took 31 min 38 s and 190.5 CPU minutes (runs/ci_time.md), over the 180-minute budget and the 30-minute aim, because the extracted blocks roughly double the cost of a simulated microsecond (listed as ci_budget).
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.25 to 0.34% (stretch row jitter), dominated by the driver's header current noise.
 
