@@ -201,12 +201,16 @@ def settle_time(points, final, band_pct, start):
     return settled - start
 
 
+def deviation_pct(frequency, baseline):
+    return 100.0 * (frequency - baseline) / baseline
+
+
 def peak_deviation_pct(points, baseline, start, stop):
     """Largest deviation of a detector cycle from baseline between start and stop, signed."""
     inside = [frequency for begin, end, frequency in points if begin >= start and end <= stop]
     if not inside:
         raise MeasureError("no detector cycle in the window")
-    return signed_worst([100.0 * (frequency - baseline) / baseline for frequency in inside])
+    return signed_worst([deviation_pct(frequency, baseline) for frequency in inside])
 
 
 def decay_ratio(points, baseline, start, count=DECAY_CYCLES):
@@ -218,7 +222,7 @@ def decay_ratio(points, baseline, start, count=DECAY_CYCLES):
     after = [frequency for begin, end, frequency in points if begin >= start][:count]
     if len(after) < count:
         raise MeasureError(f"only {len(after)} detector cycles after the step, {count} needed")
-    errors = [100.0 * (frequency - baseline) / baseline for frequency in after]
+    errors = [deviation_pct(frequency, baseline) for frequency in after]
     if abs(errors[0]) < MIN_STEP_PCT:
         raise MeasureError(f"the step moved the frequency by {errors[0]:.3f}%, too little to judge the decay")
     return (sum(a * b for a, b in zip(errors[1:], errors[:-1]))
@@ -305,8 +309,8 @@ DROPS = ("detect", "transfer", "reset")
 def drop_gaps(figures):
     """(start, end) of each interval with en low, from a restart run's figures."""
     length = need(figures, "drop_length_us") * 1e-6
-    return [(need(figures, f"drop_{slot}_us") * 1e-6, need(figures, f"drop_{slot}_us") * 1e-6 + length)
-            for slot in DROPS]
+    starts = [need(figures, f"drop_{slot}_us") * 1e-6 for slot in DROPS]
+    return [(start, start + length) for start in starts]
 
 
 def restart(edges, cycles, figures):
