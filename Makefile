@@ -25,8 +25,10 @@ build/xschem/%.spice: xschem/%.sch
 # drawn blocks, one Magic script each
 layout: $(LAYOUTS)
 
+# Magic's load would pick up the cell that an earlier run saved and draw over it, so it goes first
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	rm -f build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || \
 	  { tail -20 build/layout/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }

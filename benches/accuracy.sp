@@ -12,7 +12,7 @@ venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
 
 .control
 set num_threads=1
-tran 0.3n 14u 0 0.3n
+tran 0.3n 12u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -20,19 +20,19 @@ wrdata det.txt detector
 
 * figures
 meas tran supply_volts find v(supply) at=2u
-meas tran supply_current avg i(vsupply) from=8u to=14u
+meas tran supply_current avg i(vsupply) from=8u to=12u
 let threshold_v = supply_volts/2
 let power_uw = -supply_current*supply_volts*1e6
 echo "threshold_v = $&threshold_v"
 echo "power_uw = $&power_uw"
 let control = v(xdut.ctlp) - v(xdut.ctln)
-meas tran control_avg avg control from=8u to=14u
+meas tran control_avg avg control from=8u to=12u
 let control_v = control_avg
 echo "control_v = $&control_v"
 echo "ramp_end_us = 1"
 echo "enable_us = 1.5"
 echo "window_start_us = 8"
-echo "window_stop_us = 14"
+echo "window_stop_us = 12"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -56,6 +56,13 @@ save @m.xdut.xmnf.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnf.msky130_fd_pr__nfet
 save @m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmft.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmft.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmvp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmvp.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xmva.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmva.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmvb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xmvb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xmvd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmvd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmvm.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmvm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmvmc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmvmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmnd.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnd.msky130_fd_pr__nfet_01v8[vdsat]
 
 
 * control sweep from floor to full
@@ -78,10 +85,17 @@ let m_mnf = abs(@m.xdut.xmnf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnf.m
 let m_mnfc = abs(@m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnfc.msky130_fd_pr__nfet_01v8[vdsat])
 let m_mft = abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vdsat])
 let m_mftc = abs(@m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmftc.msky130_fd_pr__nfet_01v8[vdsat])
+let m_mvp = abs(@m.xdut.xmvp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmvp.msky130_fd_pr__pfet_01v8[vdsat])
+let m_mva = abs(@m.xdut.xmva.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmva.msky130_fd_pr__nfet_01v8[vdsat])
+let m_mvb = abs(@m.xdut.xmvb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmvb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_mvd = abs(@m.xdut.xmvd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmvd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_mvm = abs(@m.xdut.xmvm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmvm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_mvmc = abs(@m.xdut.xmvmc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmvmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_mnd = abs(@m.xdut.xmnd.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnd.msky130_fd_pr__nfet_01v8[vdsat])
 
 * the footer rests at its knee by design and is left out of the headroom
 let worst = 10
-foreach dev m_mt1 m_mt2 m_m1 m_m2 m_mdio m_mfl m_mflc m_mh m_mhc m_mpb m_mpbn m_mpbnc m_mcp m_mcpc m_mnf m_mnfc
+foreach dev m_mt1 m_mt2 m_m1 m_m2 m_mdio m_mfl m_mflc m_mh m_mhc m_mpb m_mpbn m_mpbnc m_mcp m_mcpc m_mnf m_mnfc m_mvp m_mva m_mvb m_mvd m_mvm m_mvmc m_mnd
   let w = vecmin($dev)
   echo "margin $dev $&w"
   if w lt worst

@@ -2,8 +2,8 @@
 
 .include harness.inc
 
-* a 1 us power-up, then each level settles for 5 us and is measured for 5 us
-vsupply supply 0 pwl(0 0 1u 1.62 13u 1.62 14u 1.80 24u 1.80 25u 1.98)
+* a 1 us power-up, then each level settles for 5 us and is measured for 4 us
+vsupply supply 0 pwl(0 0 1u 1.62 12u 1.62 13u 1.80 22u 1.80 23u 1.98)
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
 venable enable_src 0 pwl(0 0 1.5u 0 1.51u 1.62)
@@ -12,7 +12,7 @@ venable enable_src 0 pwl(0 0 1.5u 0 1.51u 1.62)
 
 .control
 set num_threads=1
-tran 0.3n 35u 0 0.3n
+tran 0.3n 32u 0 0.3n
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -23,11 +23,11 @@ echo "threshold_v = 0.81"
 echo "ramp_end_us = 1"
 echo "enable_us = 1.5"
 echo "low_start_us = 8"
-echo "low_stop_us = 13"
-echo "mid_start_us = 19"
-echo "mid_stop_us = 24"
-echo "high_start_us = 30"
-echo "high_stop_us = 35"
+echo "low_stop_us = 12"
+echo "mid_start_us = 18"
+echo "mid_stop_us = 22"
+echo "high_start_us = 28"
+echo "high_stop_us = 32"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -28,6 +28,7 @@ echo "input_cm_error_mv = $&input_cm_error_mv"
 echo "threshold_v = $&threshold_v"
 echo "ramp_end_us = 1000"
 echo "stop_us = 1080"
+echo "final_window_us = 10"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

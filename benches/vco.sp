@@ -18,6 +18,9 @@ vncas ncas nbias 0.25
 vpcas pbias pcas 0.25
 vcm vcm 0 0.9
 
+* period reference at the same R and C corner
+.include replica.inc
+
 * differential control through the integrator's output resistance
 vdiff diff 0 0
 ectlp ctlp_s vcm diff 0 0.5
@@ -60,7 +63,7 @@ sn3 xvco.rn3 lo latch 0 swbench
 .control
 set num_threads=1
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vdd_s) i(vdut) v(vregp) v(vregn)
-save v(xvco.rp0) v(xvco.rn0)
+save v(xvco.rp0) v(xvco.rn0) i(vreplica_r) i(vreplica_c)
 
 * 10 us ramp from zero, latch switches open
 tran 2n 16u
@@ -74,6 +77,11 @@ meas tran r3max max v(ph3) from=13u to=16u
 meas tran r3min min v(ph3) from=13u to=16u
 let ramp_start = ((r0max - r0min) gt $vh) & ((r3max - r3min) gt $vh)
 echo "ramp_start = $&ramp_start"
+meas tran replica_current find i(vreplica_r) at=10n
+meas tran replica_charge find i(vreplica_c) at=500n
+let tref_ns = 2 * 0.693147181 * (-1e-3 / replica_current) * (-2e6 * replica_charge)
+echo "tref_ns = $&tref_ns"
+set tref = "$&tref_ns"
 
 * every later run starts from the latched pattern at full supply
 alter @vsup[pulse] = [ $vsupply $vsupply 0 1n 1n 1 2 ]
@@ -121,6 +129,7 @@ let supply_ua = imid * 1e6
 meas tran vpmid avg v(vregp) from=$t1 to=$t2
 meas tran vnmid avg v(vregn) from=$t1 to=$t2
 echo "fmid_mhz = $&fmid_mhz"
+set fmidv = "$&fmid_mhz"
 echo "supply_uA = $&supply_ua"
 echo "vregp_mid_v = $&vpmid"
 echo "vregn_mid_v = $&vnmid"
@@ -227,6 +236,7 @@ meas tran tlo1 when v(ph0)=$vh rise=1 td=3u
 meas tran tlo2 when v(ph0)=$vh rise=3 td=3u
 let fmin_mhz = 2 / (tlo2 - tlo1) / 1e6
 echo "fmin_mhz = $&fmin_mhz"
+set fminv = "$&fmin_mhz"
 
 * ph0 rising edges after 3 us against the ring's own rising crossings,
 * which catches a restorer that chatters on the slow floor swing
@@ -269,6 +279,7 @@ meas tran thi1 when v(ph0)=$vh rise=1 td=2u
 meas tran thi2 when v(ph0)=$vh rise=9 td=2u
 let fmax_mhz = 8 / (thi2 - thi1) / 1e6
 echo "fmax_mhz = $&fmax_mhz"
+set fmaxv = "$&fmax_mhz"
 set td = 2u
 let p0_fullr1 = 0
 let p0_fullf1 = 0
@@ -328,6 +339,8 @@ tran 0.5n 4u
 meas tran tp1 when v(ph0)=$vh rise=1 td=1.5u
 meas tran tp2 when v(ph0)=$vh rise=6 td=1.5u
 let kvco_mhz_per_v = (5 / (tp2 - tp1) - $fminus) / 0.2 / 1e6
+let fplus = 5 / (tp2 - tp1)
+set fplus = "$&fplus"
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 let p0_plusr1 = 0
 let p0_plusf1 = 0
@@ -351,6 +364,49 @@ let duty_ph4_plus_pct = 100 * (p4_plusf1 - p4_plusr1) / (p4_plusr2 - p4_plusr1)
 echo "duty_ph4_plus_pct = $&duty_ph4_plus_pct"
 let worst = (abs(duty_ph4_plus_pct - 50) gt abs($worst4 - 50)) ? duty_ph4_plus_pct : $worst4
 set worst4 = "$&worst"
+
+* two more points for the lock estimate
+alter vdiff dc = -0.4
+tran 0.5n 5u
+meas tran tq1 when v(ph0)=$vh rise=1 td=1.5u
+meas tran tq2 when v(ph0)=$vh rise=4 td=1.5u
+let fq = 3 / (tq2 - tq1)
+set flow = "$&fq"
+alter vdiff dc = 0.4
+tran 0.5n 4u
+meas tran tq1 when v(ph0)=$vh rise=1 td=1.5u
+meas tran tq2 when v(ph0)=$vh rise=4 td=1.5u
+let fq = 3 / (tq2 - tq1)
+set fhigh = "$&fq"
+
+* control at which the ring runs at 1/tref, linear between the measured
+* points; the stand-in bias follows 1/R, so this reads the driver and the
+* ring alone and leaves out the bias cell's own corner drift
+compose cpts values (-0.75) (-0.4) (-0.1) 0 0.1 0.4 0.75
+compose fpts values 0 $flow $fminus 0 $fplus $fhigh 0
+let fpts[0] = $fminv * 1e6
+let fpts[3] = $fmidv * 1e6
+let fpts[6] = $fmaxv * 1e6
+let ftarget = 1e9 / $tref
+let lock_control_v = 1
+if ftarget lt fpts[0]
+  let lock_control_v = -1
+end
+foreach k 0 1 2 3 4 5
+  let lo = fpts[$k]
+  let hi = fpts[$k + 1]
+  if (ftarget ge lo) & (ftarget lt hi)
+    let lock_control_v = cpts[$k] + (cpts[$k + 1] - cpts[$k]) * (ftarget - lo) / (hi - lo)
+  end
+end
+let kvco_lock_per_v = 0
+foreach k 0 1 2 3 4 5
+  if (lock_control_v ge cpts[$k]) & (lock_control_v lt cpts[$k + 1])
+    let kvco_lock_per_v = (fpts[$k + 1] - fpts[$k]) / (cpts[$k + 1] - cpts[$k]) / ftarget
+  end
+end
+echo "lock_control_v = $&lock_control_v"
+echo "kvco_lock_per_v = $&kvco_lock_per_v"
 
 * worst duty over the control range, the one farthest from 50%
 let duty_ph0_pct = $worst0

@@ -274,7 +274,7 @@ set singles {
 }
 set cap_pitch 34.0
 set cols 6
-set rows 4
+set rows 3
 set array_width [expr {$cols * $cap_pitch}]
 set array_left 10.0
 # Cint array. Row r column c holds the p side where r + c is even. A unit whose top plate

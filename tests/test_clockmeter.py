@@ -185,7 +185,7 @@ def kicked(period, count, step_pct, ratio, after=12):
 
 def test_lock_reports_error_against_the_reference():
     edges, stop = kicked(252.5e-9, 401, 3.0, 0.6)
-    figures = {"ramp_end_us": 0.0, "stop_us": stop * 1e6, "kick_stop_us": stop * 1e6, "tref_ns": 250.0}
+    figures = {"ramp_end_us": 0.0, "stop_us": stop * 1e6, "final_window_us": 10.0, "kick_stop_us": stop * 1e6, "tref_ns": 250.0}
     result = meter.lock(edges, cycles(edges), figures)
     assert result["final_error_pct"] == pytest.approx(1.0, abs=1e-6)
     assert result["final_freq_mhz"] == pytest.approx(1e-6 / 252.5e-9)
@@ -222,13 +222,13 @@ def test_decay_needs_a_step_that_moved_the_frequency():
 
 def test_lock_without_a_step_gives_no_loop_gain():
     edges = regular(250e-9, 401)
-    figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "tref_ns": 250.0}
+    figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "final_window_us": 10.0, "tref_ns": 250.0}
     assert "loop_gain" not in meter.lock(edges, cycles(edges), figures)
 
 
 def test_lock_with_a_step_too_close_to_the_end_fails():
     edges, stop = kicked(250e-9, 401, 3.0, 0.6, after=3)
-    figures = {"ramp_end_us": 0.0, "stop_us": stop * 1e6, "kick_stop_us": stop * 1e6, "tref_ns": 250.0}
+    figures = {"ramp_end_us": 0.0, "stop_us": stop * 1e6, "final_window_us": 10.0, "kick_stop_us": stop * 1e6, "tref_ns": 250.0}
     with pytest.raises(meter.MeasureError):
         meter.lock(edges, cycles(edges), figures)
 
@@ -412,6 +412,25 @@ def test_lock_settling_inside_the_final_window_fails():
     while edges[-1] < 30e-6:
         period = 300e-9 if edges[-1] < 25e-6 else 250e-9
         edges.append(edges[-1] + period)
+    figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "final_window_us": 10.0, "tref_ns": 250.0}
+    with pytest.raises(meter.MeasureError):
+        meter.lock(edges, cycles(edges), figures)
+
+
+def test_lock_final_window_has_the_printed_length():
+    # settled at 25 us in a 30 us run: a 4 us window after it judges the settling, a 10 us one cannot
+    edges = [0.0]
+    while edges[-1] < 30e-6:
+        period = 300e-9 if edges[-1] < 25e-6 else 250e-9
+        edges.append(edges[-1] + period)
+    figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "final_window_us": 4.0, "tref_ns": 250.0}
+    result = meter.lock(edges, cycles(edges), figures)
+    assert result["final_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert 24.5 < result["settle_us"] < 25.5
+
+
+def test_lock_without_a_final_window_fails():
+    edges = regular(250e-9, 401)
     figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "tref_ns": 250.0}
     with pytest.raises(meter.MeasureError):
         meter.lock(edges, cycles(edges), figures)

@@ -249,15 +249,16 @@ def accuracy(edges, cycles, figures):
 def lock(edges, cycles, figures):
     ramp_end = need(figures, "ramp_end_us") * 1e-6
     stop = need(figures, "stop_us") * 1e-6
+    final = need(figures, "final_window_us") * 1e-6
     reference = need(figures, "tref_ns") * 1e-9
-    final_period, _ = mean_period(edges, cycles, stop - 10e-6, stop)
+    final_period, _ = mean_period(edges, cycles, stop - final, stop)
     points = cycle_frequencies(edges, cycles)
     settle = settle_time([point for point in points if point[1] <= stop], 1.0 / final_period, 1.0, ramp_end)
-    if settle > stop - 10e-6 - ramp_end:
+    if settle > stop - final - ramp_end:
         raise MeasureError("the frequency settles inside the final window, which cannot judge it")
-    inside = edges_between(edges, stop - 10e-6, stop)
+    inside = edges_between(edges, stop - final, stop)
     if len(inside) < 17:
-        raise MeasureError("fewer than 16 periods in the last 10 us")
+        raise MeasureError("fewer than 16 periods in the final window")
     first = (inside[8] - inside[0]) / 8
     last = (inside[-1] - inside[-9]) / 8
     result = {

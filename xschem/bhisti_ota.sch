@@ -201,107 +201,83 @@ T {pseudo-resistor, above 1 Gohm near zero bias} 1160 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1500 0 0 {name=CIP1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1470 0 1 {name=l317 lab=inp}
 C {devices/lab_pin.sym} 300 1530 0 1 {name=l318 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 1440 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 360 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=CIP2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1470 0 1 {name=l319 lab=inp}
 C {devices/lab_pin.sym} 700 1530 0 1 {name=l320 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 1440 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 760 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1500 0 0 {name=CIP3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1470 0 1 {name=l321 lab=inp}
 C {devices/lab_pin.sym} 1100 1530 0 1 {name=l322 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 1440 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1160 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=CIP4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1470 0 1 {name=l323 lab=inp}
 C {devices/lab_pin.sym} 1500 1530 0 1 {name=l324 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 1440 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1560 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1500 0 0 {name=CIP5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1470 0 1 {name=l325 lab=inp}
 C {devices/lab_pin.sym} 1900 1530 0 1 {name=l326 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 1440 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1960 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=CIP6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 1470 0 1 {name=l327 lab=inp}
 C {devices/lab_pin.sym} 2300 1530 0 1 {name=l328 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 1440 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 2360 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=CIP7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1670 0 1 {name=l329 lab=inp}
 C {devices/lab_pin.sym} 300 1730 0 1 {name=l330 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 1640 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 360 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1700 0 0 {name=CIP8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1670 0 1 {name=l331 lab=inp}
 C {devices/lab_pin.sym} 700 1730 0 1 {name=l332 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 1640 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 760 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1700 0 0 {name=CIP9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1670 0 1 {name=l333 lab=inp}
 C {devices/lab_pin.sym} 1100 1730 0 1 {name=l334 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1700 0 0 {name=CIP10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1670 0 1 {name=l335 lab=inp}
-C {devices/lab_pin.sym} 1500 1730 0 1 {name=l336 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1700 0 0 {name=CIP11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1670 0 1 {name=l337 lab=inp}
-C {devices/lab_pin.sym} 1900 1730 0 1 {name=l338 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1700 0 0 {name=CIP12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 1670 0 1 {name=l339 lab=inp}
-C {devices/lab_pin.sym} 2300 1730 0 1 {name=l340 lab=outn}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 1640 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1160 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1900 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1870 0 1 {name=l341 lab=inn}
 C {devices/lab_pin.sym} 300 1930 0 1 {name=l342 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 1840 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 360 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1900 0 0 {name=CIN2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1870 0 1 {name=l343 lab=inn}
 C {devices/lab_pin.sym} 700 1930 0 1 {name=l344 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 1840 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 760 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1900 0 0 {name=CIN3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1870 0 1 {name=l345 lab=inn}
 C {devices/lab_pin.sym} 1100 1930 0 1 {name=l346 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 1840 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1160 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1900 0 0 {name=CIN4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1870 0 1 {name=l347 lab=inn}
 C {devices/lab_pin.sym} 1500 1930 0 1 {name=l348 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 1840 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1560 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1900 0 0 {name=CIN5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1870 0 1 {name=l349 lab=inn}
 C {devices/lab_pin.sym} 1900 1930 0 1 {name=l350 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 1840 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1960 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1900 0 0 {name=CIN6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 1870 0 1 {name=l351 lab=inn}
 C {devices/lab_pin.sym} 2300 1930 0 1 {name=l352 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 1840 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 2360 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2100 0 0 {name=CIN7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2070 0 1 {name=l353 lab=inn}
 C {devices/lab_pin.sym} 300 2130 0 1 {name=l354 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 360 2040 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 360 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2100 0 0 {name=CIN8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 2070 0 1 {name=l355 lab=inn}
 C {devices/lab_pin.sym} 700 2130 0 1 {name=l356 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 760 2040 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 760 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2100 0 0 {name=CIN9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2070 0 1 {name=l357 lab=inn}
 C {devices/lab_pin.sym} 1100 2130 0 1 {name=l358 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1160 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2100 0 0 {name=CIN10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 2070 0 1 {name=l359 lab=inn}
-C {devices/lab_pin.sym} 1500 2130 0 1 {name=l360 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1560 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2100 0 0 {name=CIN11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 2070 0 1 {name=l361 lab=inn}
-C {devices/lab_pin.sym} 1900 2130 0 1 {name=l362 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 1960 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 2100 0 0 {name=CIN12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 2070 0 1 {name=l363 lab=inn}
-C {devices/lab_pin.sym} 2300 2130 0 1 {name=l364 lab=outp}
-T {Cint unit, 12 a side make 21.9 pF for a loop gain near 0.43 at tt; top plate on the summing node} 2360 2040 0 0 0.2 0.2 {}
+T {Cint unit, 9 a side make 16.4 pF to lift the loop gain at ss, -40 C; top plate on the summing node} 1160 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2300 0 0 {name=CRP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2270 0 1 {name=l365 lab=rp}
 C {devices/lab_pin.sym} 300 2330 0 1 {name=l366 lab=VSS}
-T {input refresh, 1.8 pF against 21.9 pF each ring period, time constant 3 to 4 us} 360 2240 0 0 0.2 0.2 {}
+T {input refresh, 1.8 pF against 16.4 pF each ring period, time constant 2.5 to 3 us} 360 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2300 0 0 {name=CRN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 2270 0 1 {name=l367 lab=rn}
 C {devices/lab_pin.sym} 700 2330 0 1 {name=l368 lab=VSS}
-T {input refresh, 1.8 pF against 21.9 pF each ring period, time constant 3 to 4 us} 760 2240 0 0 0.2 0.2 {}
+T {input refresh, 1.8 pF against 16.4 pF each ring period, time constant 2.5 to 3 us} 760 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2300 0 0 {name=CV1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2270 0 1 {name=l369 lab=vcmi}
 C {devices/lab_pin.sym} 1100 2330 0 1 {name=l370 lab=VSS}

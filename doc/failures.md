@@ -46,6 +46,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Restorer edges and duty.** The DCVSL restorer pulled its latch nodes down through lvt NMOS but up only through PMOS loads of L=10. One ph edge took up to 30 ns, duty was 17 to 35%, that edge's delay moved by 23 to 120 ns/V, and at fs, -40 C on the floor swing it gave extra edges. Each restorer is now a PMOS-input comparator on its stage's two nodes, with mirrored pull-up and pull-down and a cross-coupled load, giving duty of 47.7 to 52.2% and edges of 0.3 to 0.46 ns at tt, ss_cold and ff_hot.
 
+**Lock near the end of the control range.** At ff, 125 C the loop locked at -0.65 V of the -0.75 to +0.75 V range, and at ss, -40 C near +0.05 V. The vco and driver benches feed the driver from a stand-in whose current follows 1/R, and by them the ring at control 0 ran 1.09 to 1.52 times 1/tref. The bias cell is a beta multiplier, though, and its current does not follow 1/R: with it in place the ring at control 0 ran 0.94 times 1/tref at ss_cold and 1.94 times at ff_hot. Ring sizes alone (more MIM load, wider devices, weaker cross-couplers) moved that spread by a few percent. The pair's tails now carry the gate-source voltage of a threshold device over a res_high_po (RV), which rises at ss, -40 C and falls at ff, 125 C against the bias cell, and the loop locks at -0.09, +0.13 and -0.10 V. A first try fed the tails from the ring rail over a resistor through a common-gate device; that loop has a second stable state with no current, and it started there at every corner.
+
 **Still open: the ring stops at fs, 125 C, 1.98 V** at the control floor. The lvt ring PMOS carry the floor current with Vsg near zero and the stage gain falls too low. Three times the floor current does not restart it, and the 4.5 times that does puts fmin at 3.4 MHz at tt. Ring PMOS at L=1 cured it but widened the spread over the corners, so it was not taken.
 
 
@@ -78,3 +80,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Temperature sweep decks broken.** The sweep's own decks dropped every `.ends` with the final `.end`, and ran without the kit's HSPICE compatibility mode, which signoff sets only in its own run folder. The sweep now keeps `.ends` and copies the kit's spinit into each deck's folder.
 
 **Coincident source edges.** Stand-in pulse sources with edges at the same instant stopped the transfer bench with "timestep too small". The CMFB clocks now lag by 1 ns, as they do from their own gates.
+
+## Build
+
+**Layout drawn over an old cell.** Each layout script opens its cell with Magic's load, which reads the cell that an earlier run saved in build/layout. With the Cint array cut from four rows to three, `make` drew the new array over the old one, and the extracted integrator still held 24 Cint units, so a set of whole-circuit runs simulated the old array. The rule now deletes the block's saved cell before Magic runs. A clean clone, as in CI, was never affected.
+
