@@ -113,8 +113,8 @@ build/convergence/%.sp: benches/%.sp
 
 convergence: all build/convergence/accuracy.sp build/convergence/tone.sp
 	@mkdir -p runs/convergence
-	@for bench in accuracy accuracy_half_step tone tone_half_step; do \
-	  signoff sim crossings/bhisti_crossings.toml $$bench --corner $(CONVERGE_CORNERS) --samples 0 \
+	@for bench in accuracy tone; do \
+	  signoff sim crossings/bhisti_crossings.toml $$bench $${bench}_half_step --corner $(CONVERGE_CORNERS) --samples 0 \
 	    --out build/signoff/convergence.$$bench > runs/convergence/$$bench.txt 2>&1 || echo "failed: see runs/convergence/$$bench.txt"; \
 	done
 

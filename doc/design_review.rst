@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3), and a review of the corners landing added R19 to R22. This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. The detector and the integrator are drawn, and the whole-circuit runs named here simulate their extracted layouts.
+The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3), a review of the corners landing added R19 to R22, and a review of the landing that closed the lock point and the loop gain added R23 to R26. This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. The detector and the integrator are drawn, and the whole-circuit runs named here simulate their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -105,18 +105,18 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R15
      - The loop gain a detector cycle is about 1.0 with one cycle of delay, so a polarity asymmetry passes into a cycle-to-cycle alternation of 0.15 to 0.3%.
      - medium
-     - Cint is 21.9 pF a side (twelve 30 um MIM units), 2.7 times the first cut, which brought the loop gain from 1.0 to 0.21 to 0.43.
-     - Row loop_gain (lock bench: a 0.1 pC step into the locked integrator at 40 us, and the least-squares ratio of five detector cycles' errors, loop gain 0.2 to 0.5). The measurement's tests check geometric series of known ratio in both signs. Row tone_baseline.
+     - Cint is 16.4 pF a side (nine 30 um MIM units). At 21.9 pF the loop gain was 0.24 to 0.37, too low at ss_cold (R24).
+     - Row loop_gain (lock bench: a 0.1 pC step into the locked integrator at 26 us, and the least-squares ratio of five detector cycles' errors, loop gain 0.2 to 0.5). The measurement's tests check geometric series of known ratio in both signs. Row tone_baseline.
    * - R16
      - At ff_hot the loop locks near the bottom of its control range, where the ring swings 0.5 V and the restorers are slowest.
      - medium
-     - Not fixed. The locked control was measured as +0.06 V at ss_cold, -0.32 V at tt and -0.62 V at ff_hot, a spread of 0.68 V against a middle half 0.75 V wide; a shift of the driver's tails moves the range with the lock and does not change the share of current, so the fix needs a ring whose free-running frequency tracks the MIM and transistor corners.
-     - Row locked_control (accuracy bench, locked ctlp - ctln within -0.375 to +0.375 V), listed in signoff/pending. The lock bench prints the same figure.
+     - The cause was the bias current (R23). The driver's tails carry a threshold-tracking current, and the loop locks at -0.13 V (tt), +0.01 V (ss_cold) and -0.05 V (ff_hot) in the runs recorded in runs/attempts/locked_control.md.
+     - Row locked_control (accuracy bench, locked ctlp - ctln within -0.375 to +0.375 V). The lock bench prints the same figure, and the vco bench prints lock_control_v, the control at which the ring runs at 1/tref.
    * - R17
      - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
      - high
-     - The first release shortened the whole-circuit runs to 12 us (accuracy), 40 us (lock), 31 us (line) and 30 us (tone). With the detector and integrator extracted and the lower loop gain (R21) the runs are 14, 44, 35 and 32 us, and the cost of a simulated microsecond about doubled, so this release does not meet the budget.
-     - runs/cpu_times.md (294 minutes of ngspice analysis in the run of commit 7600fb0's tree) and runs/ci_time.md; listed in signoff/pending (ci_budget).
+     - The whole-circuit runs are 12 us (accuracy), 30 us (lock, with a final window of 6 us), 32 us (line) and 32 us (tone). A longer step limit does not help: at tt the accuracy figure moved from -0.295% at 0.3 ns to -0.081% at 0.6 ns and +0.024% at 1 ns. The CI run of commit 8bd3951 took 211.3 CPU minutes and 33 min 42 s, still over the budget.
+     - runs/ci_time.md and runs/cpu_times.md; listed in signoff/pending (ci_budget).
    * - R18
      - CPU ripple in step with clk_out shifts the locked frequency, because the reset stores the rail at the same phase every cycle (the same case as C3).
      - medium
@@ -135,13 +135,33 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R21
      - At a loop gain of 0.43 acquisition after a 1 us ramp takes about 7 us at tt, the refresh leaves a 0.3% tail with a 3.3 us time constant, and the loop's bandwidth falls near the 100 kHz tone.
      - medium
-     - The accuracy and tone windows start at 8 us and the line windows 6 us after each step.
-     - Rows period_accuracy, tone_baseline, supply_tone and ground_tone at every corner, and the step-halving record under runs/convergence.
+     - Cint 16.4 pF and the driver of R23 and R24 raise the loop gain to 0.34 at ss_cold, and the refresh's time constant falls to 2.5 to 3 us. The accuracy and tone windows start at 8 us and the line windows 5 us after each step.
+     - Rows period_accuracy, tone_baseline, supply_tone, ground_tone and line_regulation at every corner (runs/attempts/loop_bandwidth.md), and the step-halving record under runs/convergence.
    * - R22
      - Magic counts metal4 over metal3 through each MIM unit as plate-to-plate capacitance, which lengthens the period and does not follow the MIM corner.
      - medium
      - Cref is four units at reduced contact coverage (19 fF); the plates bench counts the coupling and the far-end trims balance it.
      - Row plate_balance on the extracted detector (models configuration and signoff/bhisti_pd.toml).
+   * - R23
+     - The bias cell is a beta multiplier whose current does not follow 1/R, so the ring at control 0 ran 0.94 times 1/tref at ss_cold and 1.94 times at ff_hot. The vco and driver benches feed the driver from a stand-in that follows 1/R, and showed a spread of only 1.39.
+     - high
+     - The pair's tails carry the gate-source voltage of a threshold device over a res_high_po, which rises at ss, -40 C and falls at ff, 125 C against the bias cell. The block benches still use the stand-in, so their lock_control_v leaves out the bias cell's own drift.
+     - Row locked_control at tt, ss_cold and ff_hot on the whole circuit; runs/attempts/locked_control.md.
+   * - R24
+     - With lock moved to the middle of the range, the relative VCO gain at ss_cold fell to 1.27 per volt and the loop gain there to 0.19, below its row, and the ss_cold supply tone, ground tone and line figures grew.
+     - high
+     - Cint cut from 21.9 to 16.4 pF a side, the tail diode split into units matching the tail devices and the header mirror at L=2, which give a loop gain of 0.34 at ss_cold.
+     - Rows loop_gain, supply_tone, ground_tone and line_regulation at the three corners; runs/attempts/loop_bandwidth.md and runs/attempts/loop_gain_corners.md.
+   * - R25
+     - At ff_hot, under the crest of the supply tone, the latch that holds divided fell from 2.02 V to 0.08 V within one 0.3 ns step while its gate window was closed and its input steady. One detector cycle held three clk_out periods and the tone figure read 19.7%. The deck with a 0.15 ns step limit does not flip it (0.229%).
+     - high
+     - Not fixed. The flip is numerical, in the keeper loop of a kit latch, and a smaller step limit for every whole-circuit run does not fit the CPU budget. Tighter charge or truncation tolerances are the next thing to try.
+     - Rows bad_cycles_tone and supply_tone, listed in signoff/pending; the step-halving record under runs/convergence.
+   * - R26
+     - The layout rule drew a changed script over the cell that an earlier run had saved in build/layout, so a smaller Cint array was extracted with the old units still in it.
+     - medium
+     - The rule deletes the block's saved cell before Magic runs.
+     - A clean clone builds the layouts from nothing, as in CI; doc/failures.md.
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low

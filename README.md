@@ -40,55 +40,54 @@ en high runs the clock. en low holds the sequencer in reset with every detector 
 
 ## Results
 
-Every figure below is from `signoff run signoff/bhisti_clock.toml` in the working tree of commit 7600fb0 (2026-12-23; the same files as that commit but for signoff/pending, ending SIGNOFF FAIL only on pending rows that the commit then removed), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons. The step-halving record under runs/convergence is from the first release and has not been rerun with the drawn blocks, so no figure here is shown converged.
+Every figure below is from the clean-clone CI run of commit 8bd3951 (`bash .ci/run` with an empty HOME, 2026-12-23, ending SIGNOFF OPEN), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons. The step-halving record under runs/convergence shows the accuracy figures at tt and ff_hot and the tone figures at tt converged, and the supply tone at ff_hot not (see below); ss_cold was not run with the step halved.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| frequency_typical | 3.96 min, 4.04 max | 4.013 |  |  | MHz |
-| period_accuracy | -1 min, 1 max | -0.3274 | 0.3192 | -0.2233 | % |
-| period_accuracy_mismatch | -1 min, 1 max | -0.942 to -0.00689 |  |  | % |
-| line_regulation | -0.5 min, 0.5 max | 0.1677 | **-0.6203** | **0.5338** | % |
-| supply_tone | 1 max | 0.5421 | **1.024** | 0.4174 | % |
-| ground_tone | 1 max | 0.5045 | **1.263** | 0.441 | % |
-| power | 150 max | 124.2 |  |  | uW |
-| startup | 50 max | 3.284 | 5.777 | 2.522 | us |
+| frequency_typical | 3.96 min, 4.04 max | 4.011 |  |  | MHz |
+| period_accuracy | -1 min, 1 max | -0.2781 | -0.1712 | -0.1917 | % |
+| period_accuracy_mismatch | -1 min, 1 max | -0.6424 to 0.09026 |  |  | % |
+| line_regulation | -0.5 min, 0.5 max | -0.01855 | -0.1167 | -0.03633 | % |
+| supply_tone | 1 max | 0.3566 | 0.4875 | **19.68** | % |
+| ground_tone | 1 max | 0.3178 | 0.5737 | 0.2415 | % |
+| power | 150 max | 127.3 |  |  | uW |
+| startup | 50 max | 0.8266 | 0.3751 | 0.1164 | us |
 | reference_startup | 95 min, 105 max | 100 / 100 | 99.99 / 100 | 100 / 100 | % |
-| ota_phase_margin | 55 min | 89.64 | 100.8 | 88.76 | deg |
-| cmfb_phase_margin | 45 min | 94.68 | 104.9 | 93.35 | deg |
+| ota_phase_margin | 55 min | 89.71 | 101.5 | 88.77 | deg |
+| cmfb_phase_margin | 45 min | 94.76 | 105.7 | 93.39 | deg |
 | model_agreement | -0.3 min, 0.3 max | not built | not built | not built | % |
 | sequencer_bench | 0 max | not built | not built | not built |  |
 | sequencer_reset | 0 max | not built | not built | not built |  |
 | flow_violations | 0 max | not built | not built | not built |  |
 | setup_slack | 0 min | not built | not built | not built | ns |
 | hold_slack | 0 min | not built | not built | not built | ns |
-| jitter (stretch) | 0.1 max | **0.3366** | **0.2523** | **0.3264** | % |
-| temperature (stretch) | 1 max | **5.378** |  |  | % |
-| lock_reaches_reference | -1 min, 1 max | -0.2887 | -0.226 | -0.1783 | % |
-| tone_baseline | -0.05 min, 0.05 max | **0.113** | **-0.4613** | **0.1476** | % |
+| jitter (stretch) | 0.1 max | **0.2796** | **0.232** | **0.2387** | % |
+| temperature (stretch) | 1 max | **5.691** |  |  | % |
+| lock_reaches_reference | -1 min, 1 max | -0.2696 | -0.2331 | -0.1809 | % |
+| tone_baseline | -0.05 min, 0.05 max | 0.03125 | 0.03778 | 0.01355 | % |
 | plate_balance | -0.2 min, 0.2 max | 0.01112 | -0.09572 | 0.1357 | % |
-| transfer_charge | 75 min | 90.76 | 94.61 | 82.29 | % |
-| driver_headroom | 50 min | 82.74 | 65.87 | 75.71 | mV |
+| transfer_charge | 75 min | 90.99 | 94.83 | 82.33 | % |
+| driver_headroom | 50 min | 110.4 | 72.47 | 70.2 | mV |
 | vco_latched_start | 1 min | 1 | 1 | 1 |  |
 | vco_ramp_start | 1 min | 1 | 1 | 1 |  |
-| vco_duty | 45 min, 55 max | 49.08 | 47.68 | 50.27 | % |
-| input_common_mode | -25 min, 25 max | -13.34 | -9.06 | -15.4 | mV |
-| loop_gain | 0.2 min, 0.5 max | 0.3573 | 0.2367 | 0.3665 |  |
-| locked_control | -0.375 min, 0.375 max | -0.3233 | 0.04741 | **-0.6501** | V |
+| vco_duty | 45 min, 55 max | 49.26 | 47.73 | 49.73 | % |
+| input_common_mode | -25 min, 25 max | -15.86 | -11.03 | -18.96 | mV |
+| loop_gain | 0.2 min, 0.5 max | 0.4679 | 0.3443 | 0.4085 |  |
+| locked_control | -0.375 min, 0.375 max | -0.1314 | 0.007567 | -0.04734 | V |
 | bad_cycles_accuracy | 0 max | 0 | 0 | 0 |  |
 | bad_cycles_lock | 0 max | 0 | 0 | 0 |  |
 | bad_cycles_line | 0 max | 0 | 0 | 0 |  |
-| bad_cycles_tone | 0 max | 0 | 0 | 0 |  |
+| bad_cycles_tone | 0 max | 0 | 0 | **1** |  |
 
 The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles.
 
 How the whole-circuit runs are made: the sequencer's kit cells run extracted (junctions and wiring, written by `signoff extract`), the detector and integrator run from their extracted layouts, the benches integrate with Gear at a 0.3 ns step limit, and each whole-circuit bench counts the detector cycles after en rises that do not hold exactly two clk_out periods, and det edges that fall off the clk_out edges (rows bad_cycles_*, at most 0). The accuracy, line and tone benches raise en 0.5 us after their 1 us supply ramp; the lock bench ramps en with the supply. The lock bench ends with a 0.1 pC step into the locked integrator, whose decay gives the loop gain.
 
 Known limits of this release:
-- The loop gain is 0.24 to 0.37 (row loop_gain), as the design review asked, but at that gain the loop settles more slowly and its bandwidth at ss_cold is below the 100 kHz tone: line_regulation misses at ss_cold and ff_hot, supply_tone and ground_tone at ss_cold, and tone_baseline at every corner (signoff/pending gives each figure and cause).
-- At ff_hot the loop locks at -0.65 V of control, outside the middle half of the driver's range (locked_control).
-- The whole CI run took 31 min 38 s and 190.5 CPU minutes (runs/ci_time.md), over the 180-minute budget and the 30-minute aim, because the extracted blocks roughly double the cost of a simulated microsecond (listed as ci_budget).
+- At ff_hot, under the crest of the supply tone, one sequencer latch flips within a single 0.3 ns step of the simulator, so one detector cycle holds three clk_out periods and the supply-tone figure reads 19.7% (rows supply_tone and bad_cycles_tone). The same deck with a 0.15 ns step limit has no bad cycle and reads 0.229% (runs/convergence). A smaller step limit for every run does not fit the CPU budget.
+- The whole CI run took 33 min 42 s and 211.3 CPU minutes (runs/ci_time.md), over the 180-minute budget and the 30-minute aim (listed as ci_budget).
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
-- The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.25 to 0.34% (stretch row jitter), dominated by the driver's header current noise.
+- The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.23 to 0.28% (stretch row jitter), dominated by the driver's header current noise.
 
 ## Using it
 

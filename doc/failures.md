@@ -53,6 +53,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Slewing at 12 uA.** A 12 uA OTA could not move a 2 pF sample in 94 ns (52% moved at ss, -40 C). The OTA now draws 27 uA, which moves about 89% of a 210 mV sample in the slot and 96% or more of a 90 to 150 mV one.
 
+**Loop bandwidth under the tone at ss_cold.** With Cint at 21.9 pF a side the loop gain was 0.24 at ss_cold, where the detector cycle is 0.61 us, so the loop passed about 93% of the ring's own supply sensitivity at 100 kHz, and each line window still held a sixth of its supply step. Supply tone, ground tone and line read 1.02%, 1.26% and -0.62% there. The lock-point fix (the tracking driver) lowered that loop gain to 0.19. Cint is now 16.4 pF a side, and the driver's tail copy and header mirror were matched better, which gives 0.34 at ss_cold and 0.45 at tt, and line, both tones and the zero-tone baseline are met at ss_cold.
+
 **Input refresh multiplies the OTA offset.** A refresh of 1.8 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2, holds the input common mode within 2 mV of vcmi at every corner. Each share also removes Cr times the input offset as differential charge, so the loop locks about 2.8 offsets off zero, and two tt mismatch samples of a partial accuracy run read -1.05% and -1.26%. A refresh that injects common-mode charge only, through matched capacitors from one node, is the fix to try.
 
 **Input common mode left to drift.** With only pseudo-resistors and the plates' stray charge to hold them, the integrator's inputs are still 119 to 145 mV above vcmi 90 us after power-up. A switched-capacitor refresh (0.5 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2) brought that to +16.5 mV at tt and +12.5 mV at ss, -40 C in the lock bench. With the refresh in place, though, the whole-circuit tone bench at tt showed excursions of several detector cycles during the ground tone (45% peak) that the runs without it did not show, and the line bench at ff_hot read -4%. The refresh was taken out of this release until that is understood. A common-mode current of about 50 nA into the inputs, from the detector, also remains to be found; with the refresh it pulled vcmi about 29 mV above VDD/2 through its 0.55 Mohm source.
@@ -71,7 +73,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Start-up edges counted as bad cycles.** At ss, -40 C the ring's phases come out of order for a few hundred nanoseconds after a 1 us supply ramp, and with en tied to the supply the sequencer placed a det edge 130 ns off clk_out. The accuracy, line, tone and ripple benches now raise en 0.5 us after the supply ramp ends, as an integrator would after its own power-on reset, and judge det from there. The lock bench still ramps en with the supply.
 
-**CI over its CPU budget.** With the detector and integrator extracted, a simulated microsecond of the whole circuit costs about twice what it did on schematics, and the lower loop gain lengthened the benches, so the signoff run summed 294 minutes of ngspice analysis against a budget of 180. Not fixed in this release.
+**CI over its CPU budget.** With the detector and integrator extracted, a simulated microsecond of the whole circuit costs about twice what it did on schematics, and the lower loop gain lengthened the benches, so the signoff run summed 294 minutes of ngspice analysis against a budget of 180. The lock, accuracy and line runs were then shortened to 30, 12 and 32 us (450 simulated microseconds in all, from 529), but the clean-clone CI run of commit 8bd3951 still took 211.3 CPU minutes, because its Newton iterations cost up to twice what the same deck costs in a quieter run. A longer step limit moves the accuracy figure by 0.2 points, so it is not a way out. Not fixed.
+
+**A sequencer latch flipped within one step.** In the tone run at ff_hot the latch that holds divided fell from 2.02 V to 0.08 V within one 0.3 ns step at 13.547 us, with its gate window closed and its input steady, while ph0, ph4 and the detect window switched at the same instant. det missed a toggle, one detector cycle held three clk_out periods, and the loop took a sample of the wrong length (19.7% peak). With a 0.15 ns step limit the same deck has no bad cycle. Not fixed: a smaller step limit for every whole-circuit run does not fit the CPU budget.
 
 ## Benches
 

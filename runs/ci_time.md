@@ -7,3 +7,9 @@ runs/cpu_times.md gives ngspice's own analysis time for every bench of this run,
 ## Commit 7600fb0
 
 `bash .ci/run` on commit 7600fb0 ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-23 and was timed by /usr/bin/time. It took 31 min 38 s and exited 0. The verdicts were SIGNOFF OPEN for bhisti_clock (21 of 32 spec items passed, the rest pending) and SIGNOFF PASS for bhisti_ota and bhisti_pd. Its processes used 11394 s of user and 36 s of system CPU time, 190.5 CPU minutes in all. That is over the budget of 180 and over the 30-minute aim for 8 cores. The figures equal those of the working-tree run in runs/cpu_times.md.
+
+## Commit 8bd3951
+
+`bash .ci/run` on commit 8bd3951 ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-23 and was timed by /usr/bin/time. It took 33 min 42 s and exited 0. The verdicts were SIGNOFF OPEN for bhisti_clock (24 of 32 spec items passed, the rest pending) and SIGNOFF PASS for bhisti_ota and bhisti_pd. Its processes used 12634 s of user and 42 s of system CPU time, 211.3 CPU minutes in all, over the budget of 180 and the 30-minute aim. For its first 12 minutes two step-halving runs of the accuracy deck shared the machine with it.
+
+Against commit 7600fb0 the whole-circuit runs simulate 15% less time (lock 30 us instead of 44, accuracy 12 instead of 14, line 32 instead of 35; 450 simulated microseconds in all instead of 529), but the CPU time did not fall. The cost of a Newton iteration was not steady: in this run the accuracy deck at tt took 2.7 ms of load time an iteration and the lock deck 1.3 ms, while the same accuracy deck run beside about eight other ngspice runs in the working tree took 1.3 ms. runs/cpu_times.md gives each bench's share of this run.

@@ -99,3 +99,7 @@ Lock bench, `signoff sim signoff/dev_vco.toml lock --corner C --samples 0 -j 1` 
 | bad_cycles | 0 | 0 |
 
 The loop gain at ss_cold is now below the 0.2 limit of row loop_gain. The tails now scale with Vgs(MVA)/R, while the pair's swing still scales with 1/RDEG, so the relative VCO gain falls where the threshold is highest. The loop gain at tt was not measured. A steeper pair at ss_cold (a shorter RDEG, or a share of the tail kept on nbias) is the next thing to try. It must keep kvco_lock_per_v at tt below about 1.7.
+
+## In the design
+
+Attempt 4 went into the design with two later changes to the driver (a tail diode of two units matching the tail devices, and the header mirror at L=2; runs/attempts/loop_gain_corners.md) and Cint at 16.4 pF a side. The accuracy runs of that design (detector and integrator extracted, run in the working tree before commit 8bd3951) read accuracy.control_v = -0.131 V at tt (14 us deck), +0.008 V at ss_cold (14 us deck) and -0.047 V at ff_hot (12 us deck). Row locked_control is met at the three corners; the CI run gives the figures of record.

@@ -92,3 +92,7 @@ header current needed at lock (+5 %). The mirror error that the MDC cascode remo
 attempt 1 is worth a further 5 % at ss_cold. That gain can only be recovered if the
 header's Vds at ff_hot is brought below the diode's Vsg, for example by moving pcg.
 The whole-circuit accuracy run at ss_cold was not made for this design.
+
+## Whole circuit
+
+With this driver and Cint at 16.4 pF a side, the whole circuit (detector and integrator extracted, `signoff sim signoff/bhisti_clock.toml accuracy lock --corner ss_cold --samples 0`, run in the working tree before commit 8bd3951) gave accuracy.control_v = +0.008 V, accuracy.period_error_pct = -0.195%, lock.loop_gain = 0.344 and lock.settle_us = 0.38 at ss_cold. The loop gain at ss_cold rose from 0.298 with the driver of attempt 4 in runs/attempts/locked_control.md to 0.344, against the 9% that the block runs predicted.

@@ -1,18 +1,18 @@
 # Step-limit convergence of the whole-circuit figures
 
-Each file holds what `make convergence` printed: `signoff sim crossings/bhisti_crossings.toml BENCH --corner tt,ff_hot --samples 0`, where accuracy and tone are the CI decks (Gear integration, 0.3 ns step limit) and accuracy_half_step and tone_half_step are the same decks with the limit halved to 0.15 ns (written by the Makefile into build/convergence/). Every run is on schematics, with the kit cells extracted, one ngspice thread a run and no mismatch. A figure counts as converged where halving the step limit moves it by less than 0.05 percentage points.
+Each file holds what `signoff sim crossings/bhisti_crossings.toml BENCH BENCH_half_step --samples 0` printed, as `make convergence` runs it. accuracy and tone are the CI decks (Gear integration, 0.3 ns step limit); accuracy_half_step and tone_half_step are the same decks with the limit halved to 0.15 ns, written by the Makefile into build/convergence/. The runs were made on 2026-12-23 in the working tree, with the schematics, layouts and decks of commit 8bd3951, the accuracy pair at tt and at ff_hot as two commands whose output accuracy.txt holds one after the other, and the tone pair at tt and ff_hot in one command. The detector and integrator ran from their extracted layouts, the other blocks from schematics with the kit cells extracted, one ngspice thread a run and no mismatch. A figure counts as converged where halving the step limit moves it by less than 0.05 percentage points.
 
 | Figure | Corner | 0.3 ns | 0.15 ns | Change | Converged |
 |---|---|---|---|---|---|
-| accuracy.period_error_pct | tt | -0.099% | -0.061% | +0.039 points | yes |
-| accuracy.period_error_pct | ff_hot | -0.065% | -0.017% | +0.048 points | yes |
-| tone.baseline_pct | tt | +0.140% | +0.243% | +0.103 points | no |
-| tone.baseline_pct | ff_hot | +0.136% | +0.384% | +0.248 points | no |
-| tone.vdd_tone_pct | tt | +0.480% | +0.528% | +0.048 points | yes |
-| tone.vdd_tone_pct | ff_hot | +0.319% | +0.656% | +0.337 points | no |
-| tone.gnd_tone_pct | tt | +0.395% | +0.554% | +0.159 points | no |
-| tone.gnd_tone_pct | ff_hot | +0.350% | +0.574% | +0.224 points | no |
+| accuracy.period_error_pct | tt | -0.278% | -0.298% | -0.020 points | yes |
+| accuracy.period_error_pct | ff_hot | -0.192% | -0.234% | -0.042 points | yes |
+| tone.baseline_pct | tt | +0.031% | -0.013% | -0.045 points | yes |
+| tone.baseline_pct | ff_hot | +0.014% | +0.020% | +0.006 points | yes |
+| tone.vdd_tone_pct | tt | 0.357% | 0.344% | -0.013 points | yes |
+| tone.vdd_tone_pct | ff_hot | 19.679% | 0.229% | -19.45 points | no |
+| tone.gnd_tone_pct | tt | 0.318% | 0.318% | +0.000 points | yes |
+| tone.gnd_tone_pct | ff_hot | 0.241% | 0.213% | -0.029 points | yes |
 
-The accuracy figure, a mean over an even number of detector cycles, is converged at both corners. The tone figures are the largest deviation of a single detector cycle, and single cycles alternate by 0.15 to 0.4% from cycle to cycle because the loop gain is near 1 (loop_gain in signoff/pending); which cycle is the largest moves with the step. Only the supply tone at tt moves by less than 0.05 points (0.048), so the tone figures do not count as converged, and signoff/pending lists them (tone_convergence) whatever their value.
+The supply tone at ff_hot is not converged. In the 0.3 ns deck the sequencer latch that holds divided fell from 2.02 V to 0.08 V within one step at 13.547 us, with its gate window closed and its input steady (a rerun with the latch nodes saved showed it at the same instant). det missed a toggle, one detector cycle held three clk_out periods (bad_cycles 1), and the loop took a sample of the wrong length. The 0.15 ns deck has no bad cycle. This stands in signoff/pending under supply_tone and bad_cycles_tone.
 
-Detector cycles that do not hold two clk_out periods (bad_cycles, counted after the 1 us supply ramp): none in any of these runs except the accuracy deck at ff_hot with the 0.3 ns limit, which missed one divider toggle at 3.23 us, while the loop was still acquiring and before the measured window (6 to 12 us). A deck that differed only in its ngspice start-up settings did not miss it, so whether that toggle is the simulator's or the restorers' slow edges at ff_hot (design review R11) is not settled.
+ss_cold was not run with the step halved; neither were the line and lock decks.
