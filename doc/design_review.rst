@@ -115,8 +115,8 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R17
      - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
      - high
-     - The whole-circuit runs are 12 us (accuracy), 30 us (lock, with a final window of 6 us), 32 us (line) and 32 us (tone). A longer step limit does not help: at tt the accuracy figure moved from -0.295% at 0.3 ns to -0.081% at 0.6 ns and +0.024% at 1 ns. The CI run of commit 8bd3951 took 211.3 CPU minutes and 33 min 42 s, still over the budget.
-     - runs/ci_time.md and runs/cpu_times.md; listed in signoff/pending (ci_budget).
+     - The whole-circuit runs are 12 us (accuracy), 30 us (lock, with a final window of 6 us), 32 us (line) and 32 us (tone). A longer step limit does not help: at tt the accuracy figure moved from -0.295% at 0.3 ns to -0.081% at 0.6 ns and +0.024% at 1 ns. The CI run of commit 9e17d35 took 174.5 CPU minutes and 26 min 6 s, within the budget by a thin margin; the run of 8bd3951, with two more simulations beside it for 12 minutes, took 211.3.
+     - runs/ci_time.md and runs/cpu_times.md.
    * - R18
      - CPU ripple in step with clk_out shifts the locked frequency, because the reset stores the rail at the same phase every cycle (the same case as C3).
      - medium

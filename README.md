@@ -40,7 +40,7 @@ en high runs the clock. en low holds the sequencer in reset with every detector 
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 8bd3951 (`bash .ci/run` with an empty HOME, 2026-12-23, ending SIGNOFF OPEN), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons. The step-halving record under runs/convergence shows the accuracy figures at tt and ff_hot and the tone figures at tt converged, and the supply tone at ff_hot not (see below); ss_cold was not run with the step halved.
+Every figure below is from the clean-clone CI run of commit 9e17d35 (`bash .ci/run` with an empty HOME, 2026-12-24, ending SIGNOFF OPEN; the run of 8bd3951, with the same design files, gave identical figures), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons. The step-halving record under runs/convergence shows the accuracy figures at tt and ff_hot and the tone figures at tt converged, and the supply tone at ff_hot not (see below); ss_cold was not run with the step halved.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ How the whole-circuit runs are made: the sequencer's kit cells run extracted (ju
 
 Known limits of this release:
 - At ff_hot, under the crest of the supply tone, one sequencer latch flips within a single 0.3 ns step of the simulator, so one detector cycle holds three clk_out periods and the supply-tone figure reads 19.7% (rows supply_tone and bad_cycles_tone). The same deck with a 0.15 ns step limit has no bad cycle and reads 0.229% (runs/convergence). A smaller step limit for every run does not fit the CPU budget.
-- The whole CI run took 33 min 42 s and 211.3 CPU minutes (runs/ci_time.md), over the 180-minute budget and the 30-minute aim (listed as ci_budget).
+- The whole CI run took 26 min 6 s and 174.5 CPU minutes on this 8-core machine (runs/ci_time.md), within the 180-minute budget by a thin margin: a run with two more simulations beside it took 211.3.
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.23 to 0.28% (stretch row jitter), dominated by the driver's header current noise.
 

@@ -73,7 +73,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Start-up edges counted as bad cycles.** At ss, -40 C the ring's phases come out of order for a few hundred nanoseconds after a 1 us supply ramp, and with en tied to the supply the sequencer placed a det edge 130 ns off clk_out. The accuracy, line, tone and ripple benches now raise en 0.5 us after the supply ramp ends, as an integrator would after its own power-on reset, and judge det from there. The lock bench still ramps en with the supply.
 
-**CI over its CPU budget.** With the detector and integrator extracted, a simulated microsecond of the whole circuit costs about twice what it did on schematics, and the lower loop gain lengthened the benches, so the signoff run summed 294 minutes of ngspice analysis against a budget of 180. The lock, accuracy and line runs were then shortened to 30, 12 and 32 us (450 simulated microseconds in all, from 529), but the clean-clone CI run of commit 8bd3951 still took 211.3 CPU minutes, because its Newton iterations cost up to twice what the same deck costs in a quieter run. A longer step limit moves the accuracy figure by 0.2 points, so it is not a way out. Not fixed.
+**CI over its CPU budget.** With the detector and integrator extracted, a simulated microsecond of the whole circuit costs about twice what it did on schematics, and the lower loop gain lengthened the benches, so the signoff run summed 294 minutes of ngspice analysis against a budget of 180. The lock, accuracy and line runs were then shortened to 30, 12 and 32 us (450 simulated microseconds in all, from 529), and the clean-clone CI run of commit 9e17d35 took 174.5 CPU minutes and 26 min 6 s. The same run with two more simulations beside it took 211.3, because its Newton iterations cost up to twice as much, so the margin is thin. A longer step limit moves the accuracy figure by 0.2 points, so it is not a way to buy more.
 
 **A sequencer latch flipped within one step.** In the tone run at ff_hot the latch that holds divided fell from 2.02 V to 0.08 V within one 0.3 ns step at 13.547 us, with its gate window closed and its input steady, while ph0, ph4 and the detect window switched at the same instant. det missed a toggle, one detector cycle held three clk_out periods, and the loop took a sample of the wrong length (19.7% peak). With a 0.15 ns step limit the same deck has no bad cycle. Not fixed: a smaller step limit for every whole-circuit run does not fit the CPU budget.
 

@@ -13,3 +13,7 @@ runs/cpu_times.md gives ngspice's own analysis time for every bench of this run,
 `bash .ci/run` on commit 8bd3951 ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-23 and was timed by /usr/bin/time. It took 33 min 42 s and exited 0. The verdicts were SIGNOFF OPEN for bhisti_clock (24 of 32 spec items passed, the rest pending) and SIGNOFF PASS for bhisti_ota and bhisti_pd. Its processes used 12634 s of user and 42 s of system CPU time, 211.3 CPU minutes in all, over the budget of 180 and the 30-minute aim. For its first 12 minutes two step-halving runs of the accuracy deck shared the machine with it.
 
 Against commit 7600fb0 the whole-circuit runs simulate 15% less time (lock 30 us instead of 44, accuracy 12 instead of 14, line 32 instead of 35; 450 simulated microseconds in all instead of 529), but the CPU time did not fall. The cost of a Newton iteration was not steady: in this run the accuracy deck at tt took 2.7 ms of load time an iteration and the lock deck 1.3 ms, while the same accuracy deck run beside about eight other ngspice runs in the working tree took 1.3 ms. runs/cpu_times.md gives each bench's share of this run.
+
+## Commit 9e17d35
+
+`bash .ci/run` on commit 9e17d35, whose design files are those of 8bd3951, ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 26 min 6 s and exited 0, with the same verdicts and the same figures as the run of 8bd3951 (values.csv identical). Its processes used 10437 s of user and 34 s of system CPU time, 174.5 CPU minutes in all, within the budget of 180 and the 30-minute aim. The margin is thin: the run of 8bd3951, with two more ngspice runs beside it for 12 minutes, took 211.3. On two cores, 174.5 CPU minutes make about 88 minutes of wall time at best, within CI's 120-minute stop.
