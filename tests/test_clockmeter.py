@@ -407,11 +407,17 @@ def test_missing_det_trace_fails(tmp_path):
         meter.measure("accuracy", str(tmp_path))
 
 
-def test_lock_settling_inside_the_final_window_fails():
+def settling_at_25_us():
+    """clk_out edges of a 30 us run that runs 20% slow until 25 us and at 250 ns after."""
     edges = [0.0]
     while edges[-1] < 30e-6:
         period = 300e-9 if edges[-1] < 25e-6 else 250e-9
         edges.append(edges[-1] + period)
+    return edges
+
+
+def test_lock_settling_inside_the_final_window_fails():
+    edges = settling_at_25_us()
     figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "final_window_us": 10.0, "tref_ns": 250.0}
     with pytest.raises(meter.MeasureError):
         meter.lock(edges, cycles(edges), figures)
@@ -419,10 +425,7 @@ def test_lock_settling_inside_the_final_window_fails():
 
 def test_lock_final_window_has_the_printed_length():
     # settled at 25 us in a 30 us run: a 4 us window after it judges the settling, a 10 us one cannot
-    edges = [0.0]
-    while edges[-1] < 30e-6:
-        period = 300e-9 if edges[-1] < 25e-6 else 250e-9
-        edges.append(edges[-1] + period)
+    edges = settling_at_25_us()
     figures = {"ramp_end_us": 0.0, "stop_us": edges[-1] * 1e6, "final_window_us": 4.0, "tref_ns": 250.0}
     result = meter.lock(edges, cycles(edges), figures)
     assert result["final_error_pct"] == pytest.approx(0.0, abs=1e-6)
