@@ -93,7 +93,7 @@ let m_mvm = abs(@m.xdut.xmvm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm
 let m_mvmc = abs(@m.xdut.xmvmc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmvmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m_mnd = abs(@m.xdut.xmnd.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnd.msky130_fd_pr__nfet_01v8[vdsat])
 
-* the footer rests at its knee by design and is left out of the headroom
+* the footer cascode sits in triode as a series switch and is left out of the headroom
 let worst = 10
 foreach dev m_mt1 m_mt2 m_m1 m_m2 m_mdio m_mfl m_mflc m_mh m_mhc m_mpb m_mpbn m_mpbnc m_mcp m_mcpc m_mnf m_mnfc m_mvp m_mva m_mvb m_mvd m_mvm m_mvmc m_mnd
   let w = vecmin($dev)

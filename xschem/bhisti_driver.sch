@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 320 820 0 0 {name=l72 lab=vregn}
 C {devices/lab_pin.sym} 320 880 0 0 {name=l73 lab=ft}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l74 lab=ncas}
 C {devices/lab_pin.sym} 320 850 0 0 {name=l75 lab=VSS}
-T {footer cascode, same ratio as the reference, rests at its knee} 350 895 0 0 0.2 0.2 {}
+T {footer cascode, same ratio as the reference; in triode at every corner, a series switch on ncas} 350 895 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 850 0 0 {name=CWP m=1 value=5f}
 C {devices/lab_pin.sym} 700 820 0 0 {name=l76 lab=vregp}
 C {devices/lab_pin.sym} 700 880 0 0 {name=l77 lab=VSS}
