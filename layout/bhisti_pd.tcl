@@ -14,18 +14,20 @@ box 0um 0um 1um 1um
 set bus_y 2.0
 set track_pitch 0.9
 set track_w 0.4
-set tracks {VSS pp VDD pn outp outn tp tn fa fb a1 a2 a3 b1 b2 b3
-            xfer_b xfer rst rst_b up dp un dn gpa gna gpb gnb pol pol_b det det_b}
+set tracks {VSS pp VDD pn outp outn tp tn fa a1 a2 a3 xfer_b xfer fb b1 b2 b3
+            rst rst_b up dp un dn gpa gna gpb gnb pol pol_b det det_b}
 set ports {VDD VSS det det_b rst rst_b xfer xfer_b pol pol_b outp outn}
 set labelled {pp pn fa fb}
 
 # Rref segment and Cref unit
+source [file join [file dirname [file normalize [info script]]] mim_unit.tcl]
 set res_l 47.12
 set cap_side 15.6
+set cap_footprint [mim_footprint $cap_side]
 set device_gap 2.2
 set res_pitch 4.84
-set cap_gap 6.0
-set cap_row_gap 2.0
+set cap_gap 8.5
+set cap_row_gap 8.5
 
 set stubs {}
 set x_next 0.0
@@ -164,35 +166,46 @@ proc segment {name top bottom} {
 }
 
 # one Cref unit at column col, row 0 (next to the bus) or 1
-proc unit {name col row top bottom} {
-    global cap_side cap_gap cap_row_gap cap_x0 cap_y0
-    set pitch_x [expr {$cap_side + 1.86 + $cap_gap}]
-    set pitch_y [expr {$cap_side + 0.4 + $cap_row_gap}]
-    set bb [place $name sky130_fd_pr__cap_mim_m3_1 [expr {$cap_x0 + $col * $pitch_x}] \
-        [expr {$cap_y0 + $row * $pitch_y}] bottom [list w $cap_side l $cap_side ccov 5]]
-    lassign $bb x1 y1 x2 y2
 
-    # top plate metal4 strip in the middle, kept narrow because extraction counts metal4
-    # over metal3 through the MIM as extra Cref; the bottom plate's strip is on the right
-    set xt1 [expr {($x1 + $x2) / 2.0 - 0.95}]
-    set xt2 [expr {($x1 + $x2) / 2.0 - 0.51}]
-    set xs1 [expr {$x2 - 0.48}]
-    set xs2 [expr {$x2 - 0.04}]
-    set yt [expr {$y1 + 0.5}]
+# Each unit has one top plate contact and no other metal4 over it, because extraction counts metal4
+# over a unit as plate coupling that silicon does not have. Magic also couples edges up to 8 um apart,
+# so a vertical of one plate keeps 8 um from the other plate's verticals and metal3 wherever they run
+# side by side. Row 0 drops straight to the bus. Row 1 goes round the outside of its column, with the
+# top plate next to the row 0 unit of the same net and the bottom plate 9 um further out.
+proc unit {col row top bottom} {
+    global cap_side cap_gap cap_row_gap cap_x0 cap_y0 cap_footprint
+    set x1 [expr {$cap_x0 + $col * ($cap_footprint + $cap_gap)}]
+    set y1 [expr {$cap_y0 + $row * ($cap_footprint + $cap_row_gap)}]
+    set near [expr {$cap_footprint - 1.0}]
+
     if {$row == 0} {
-        stub_down $top $xt1 $xt2 $yt
-        stub_down $bottom $xs1 $xs2 [expr {$y1 + 0.5}]
-    } else {
-        # the row below is in the way: jog into the column gaps, well clear of the
-        # units there, whose plates belong to the other net
-        set ym [expr {$y1 - $cap_row_gap / 2.0}]
-        rect m4 $xt1 [expr {$ym - 0.2}] $xt2 $yt
-        rect m4 [expr {$x1 - 2.25}] [expr {$ym - 0.2}] $xt2 [expr {$ym + 0.2}]
-        stub_down $top [expr {$x1 - 2.25}] [expr {$x1 - 1.8}] [expr {$ym + 0.2}]
-        rect m4 $xs1 [expr {$ym - 0.2}] $xs2 [expr {$y1 + 0.5}]
-        rect m4 $xs1 [expr {$ym - 0.2}] [expr {$x2 + 2.25}] [expr {$ym + 0.2}]
-        stub_down $bottom [expr {$x2 + 1.8}] [expr {$x2 + 2.25}] [expr {$ym + 0.2}]
+        set strap_along [expr {$col ? 1.0 : $near}]
+        set tab_along [expr {$col ? $near : 1.0}]
+        mim_unit $x1 $y1 $cap_side bottom $strap_along 0.0
+        plate_drop $top [expr {$x1 + $strap_along}] $y1
+        mim_tab $x1 $y1 $cap_side bottom $tab_along 0.6
+        plate_drop $bottom [expr {$x1 + $tab_along}] $y1
+        return
     }
+
+    set edge [expr {$col ? "right" : "left"}]
+    set out [expr {$col ? 1.0 : -1.0}]
+    set x_edge [expr {$col ? $x1 + $cap_footprint : $x1}]
+    set x_near [expr {$x_edge + $out * 1.5}]
+    set x_far [expr {$x_near + $out * 9.0}]
+
+    lassign [mim_unit $x1 $y1 $cap_side $edge 1.0 1.7] sx1 sy1 sx2 sy2
+    plate_drop $top $x_near $sy2
+
+    lassign [mim_tab $x1 $y1 $cap_side $edge $near 0.6] px1 py1 px2 py2
+    rect m4 [expr {min($px1, $x_far)}] $py1 [expr {max($px2, $x_far)}] $py2
+    plate_drop $bottom $x_far $py2
+}
+
+# narrow metal4 drop from y to the plate's track, centred on x, because each one crosses the other
+# plate's track
+proc plate_drop {net x y} {
+    stub_down $net [expr {$x - 0.17}] [expr {$x + 0.17}] $y
 }
 
 # left half: plate p and leg A
@@ -205,7 +218,7 @@ mos MSNAP pfet_01v8 2 0.15 gna pol_b det VDD
 mos MKNA nfet_01v8 1 0.15 gna pol_b VSS VSS
 mos MPA pfet_01v8 16 0.25 fa gpa VDD VDD 4
 mos MNA nfet_01v8 7 0.15 fa gna VSS VSS 2
-mos MTA nfet_01v8 9 0.15 fa VSS fa VSS 2
+mos MTA nfet_01v8 3 0.15 fa VSS fa VSS 1
 mos MPRP1 pfet_01v8 8 0.25 up pol_b VDD VDD
 mos MPRP2 pfet_01v8 8 0.25 pp rst_b up VDD
 mos MNRP1 nfet_01v8 2 0.15 dp pol_b VSS VSS
@@ -240,7 +253,7 @@ mos MNRN2 nfet_01v8 2 0.15 pn rst dn VSS
 mos MNRN1 nfet_01v8 2 0.15 dn pol VSS VSS
 mos MPRN2 pfet_01v8 8 0.25 pn rst_b un VDD
 mos MPRN1 pfet_01v8 8 0.25 un pol VDD VDD
-mos MTB nfet_01v8 9 0.15 fb VSS fb VSS 2
+mos MTB nfet_01v8 3 0.15 fb VSS fb VSS 1
 mos MNB nfet_01v8 7 0.15 fb gnb VSS VSS 2
 mos MPB pfet_01v8 16 0.25 fb gpb VDD VDD 4
 mos MKNB nfet_01v8 1 0.15 gnb pol VSS VSS
@@ -252,7 +265,7 @@ mos MSPBN nfet_01v8 1 0.15 gpb pol det_b VSS
 set x_end $x_next
 
 # Cref: A top on pp, B top on pn; BA under AB, centred on the resistors
-set cap_w [expr {2 * ($cap_side + 1.86) + $cap_gap}]
+set cap_w [expr {2 * $cap_footprint + $cap_gap}]
 set cap_x0 [expr {($res_x0 + $res_x1) / 2.0 - $cap_w / 2.0}]
 set cap_y0 [expr {[track_y [lindex $tracks end]] + 1.5}]
 foreach {name col row half} {
@@ -260,9 +273,9 @@ foreach {name col row half} {
     CA1 0 1 A  CB1 1 1 B
 } {
     if {$half eq "A"} {
-        unit $name $col $row pp pn
+        unit $col $row pp pn
     } else {
-        unit $name $col $row pn pp
+        unit $col $row pn pp
     }
 }
 
