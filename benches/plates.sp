@@ -25,8 +25,9 @@ vpn xpd.pn 0 dc {vdd/2} ac 1
 vfa xpd.fa 0 dc {vdd/2} ac 1
 vfb xpd.fb 0 dc {vdd/2} ac 1
 
-* the kit's Cref alone, four units at the drawn size with mult raised against mismatch, for the
-* coupling that wiring and extraction add between the plates
+* the kit's Cref alone, four units at the drawn size with mult raised against mismatch; what the
+* detector shows beyond it between the plates is coupling that extraction adds (wiring, the legs,
+* metal4 over each unit's contact), kept out of the net term
 vkit kit 0 dc 0 ac 1
 xkit1 kit 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 mult=10000
 xkit2 kit 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 mult=10000
@@ -59,18 +60,20 @@ let plate_ff = plate*1e15
 let farend_ff = far*1e15
 let cref_pf = cref*1e12
 let ckit_pf = ac1.ckit*1e12
+let coupling_ff = (cref - ac1.ckit)*1e15
 let plate_term_pct = 100*plate/(2*cref)
-let coupling_term_pct = 100*(cref - ac1.ckit)/ac1.ckit
 let farend_term_pct = -72*far/cref
-let net_term_pct = plate_term_pct + coupling_term_pct + farend_term_pct
+let net_term_pct = plate_term_pct + farend_term_pct
+let coupling_term_pct = 100*(cref - ac1.ckit)/ac1.ckit
 echo "plate_ff = $&plate_ff"
 echo "farend_ff = $&farend_ff"
 echo "cref_pf = $&cref_pf"
 echo "ckit_pf = $&ckit_pf"
-echo "coupling_term_pct = $&coupling_term_pct"
 echo "plate_term_pct = $&plate_term_pct"
 echo "farend_term_pct = $&farend_term_pct"
 echo "net_term_pct = $&net_term_pct"
+echo "coupling_ff = $&coupling_ff"
+echo "coupling_term_pct = $&coupling_term_pct"
 
 * CPU time for the record
 rusage everything
