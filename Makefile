@@ -9,7 +9,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bhisti_*.tcl))
 
-.PHONY: all netlists seq layout sim test unit signoff crossings convergence datasheet clean
+.PHONY: all netlists seq layout sim test unit signoff crossings convergence datasheet mim_unit clean
 
 all: netlists seq layout
 
@@ -35,6 +35,15 @@ build/layout/%.gds: layout/%.tcl
 
 doc/%_layout.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
+
+# one Cref unit as the kit's PCell and as drawn, each extracted, recorded under runs/mim_unit/
+mim_unit:
+	@mkdir -p build/mim_unit runs/mim_unit
+	rm -f build/mim_unit/*
+	cd build/mim_unit && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tools/mim_unit.tcl < /dev/null > magic.log 2>&1
+	@[ "$$(grep -c plate_coupling_ff build/mim_unit/mim_unit.txt)" -eq 2 ] || \
+	  { tail -20 build/mim_unit/magic.log; exit 1; }
+	cp build/mim_unit/mim_unit.txt runs/mim_unit/mim_unit.txt
 
 seq: build/seq/bhisti_seq.spice build/seq/kit_cells.ok
 
