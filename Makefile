@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 layout: $(LAYOUTS)
 
 # Magic's load would pick up the cell that an earlier run saved and draw over it, so it goes first
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/mim_unit.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || \
