@@ -1,9 +1,10 @@
-# bhisti_ota layout, from the kit's device generators
+# bhisti_ota layout, from the kit's device generators and the MIM unit of mim_unit.tcl
 #
 # Source and drain contacts go down to metal2 tracks in the lower channel and gates up to
 # tracks in the upper channel, on metal1 stubs with a via at the net's own track. Every
 # capacitor plate reaches the lower channel on metal3 or metal4.
 
+source [file join [file dirname [info script]] mim_unit.tcl]
 set cell bhisti_ota
 drc off
 snap internal
@@ -91,8 +92,6 @@ set row {
     MSCP   nfet_01v8_lvt  0.42 0.15 1  bp    cm2    vctl   VSS
     MR1P   pfet_01v8      0.42 2    1  inp   xp     xp     xp
     MR2P   pfet_01v8      0.42 2    1  vcmi  xp     xp     xp
-    MRVP   nfet_01v8_lvt  2    0.15 1  rp    cm1    vcmi   VSS
-    MRIP   nfet_01v8_lvt  2    0.15 1  rp    cm2    inp    VSS
     MP1a   pfet_01v8      6    2    6  f1    pbias  VDD    VDD
     MP2a   pfet_01v8      6    2    6  f2    pbias  VDD    VDD
     MP2b   pfet_01v8      6    2    6  f2    pbias  VDD    VDD
@@ -120,8 +119,6 @@ set row {
     MN2a   nfet_01v8      7    2    1  s2    vctl   VSS    VSS
     MN2b   nfet_01v8      7    2    1  s2    vctl   VSS    VSS
     MN1b   nfet_01v8      7    2    1  s1    vctl   VSS    VSS
-    MRIN   nfet_01v8_lvt  2    0.15 1  rn    cm2    inn    VSS
-    MRVN   nfet_01v8_lvt  2    0.15 1  rn    cm1    vcmi   VSS
     MR2N   pfet_01v8      0.42 2    1  vcmi  xn     xn     xn
     MR1N   pfet_01v8      0.42 2    1  inn   xn     xn     xn
     MSCN   nfet_01v8_lvt  0.42 0.15 1  bn    cm2    vctl   VSS
@@ -130,14 +127,35 @@ set row {
     MSBN   nfet_01v8_lvt  0.42 0.15 1  bn    cm1    nbias  VSS
     MSVPN  pfet_01v8      0.42 0.15 1  an    cm1_b  vcm    VDD
     MSVNN  nfet_01v8_lvt  0.42 0.15 1  an    cm1    vcm    VSS
+    MRB    nfet_01v8      3    2    1  rt    nbias  VSS    VSS
+    MRT    nfet_01v8_lvt  7.5  1    2  VDD   vcmi   rt     VSS
+    MAT    pfet_01v8      5.4  2    2  sa    pbias  VDD    VDD
+    MA1    pfet_01v8_lvt  5    1    2  da    tail   sa     sa
+    MA2    pfet_01v8_lvt  5    1    2  db    rt     sa     sa
+    MM1    nfet_01v8      2    2    1  da    da     VSS    VSS
+    MM2    nfet_01v8      2    2    1  cg    da     VSS    VSS
+    MM3    nfet_01v8      2.2  2    1  cp    da     VSS    VSS
+    MM4    nfet_01v8      2    2    1  db    db     VSS    VSS
+    MM5    nfet_01v8      2    2    1  dp    db     VSS    VSS
+    MP5    pfet_01v8      4    2    1  dp    dp     VDD    VDD
+    MP6    pfet_01v8      4.4  2    1  cg    dp     VDD    VDD
+    MP7    pfet_01v8      4    2    1  cp    dp     VDD    VDD
+    MD     nfet_01v8      2.5  5    1  cg    cg     VSS    VSS
+    MPD    pfet_01v8      5    5    1  cp    cp     VDD    VDD
+    MKP    nfet_01v8      2    20   1  inp   cg     VSS    VSS
+    MKN    nfet_01v8      2    20   1  inn   cg     VSS    VSS
+    MQP    pfet_01v8      4    20   1  inp   cp     VDD    VDD
+    MQN    pfet_01v8      4    20   1  inn   cp     VDD    VDD
 }
 
 set gap 2.0
 set x 0.0
 set placed {}
 foreach {unit gen w l nf drain gate source body} $row {
+    # a long device takes a tap column on its right as well, for latch-up spacing
+    set right [expr {$l > 10 ? 1 : 0}]
     set name [device_cell sky130_fd_pr__$gen \
-        [list w $w l $l nf $nf guard 1 glc 1 grc 0 gtc 0 gbc 0 topc 1 botc 0]]
+        [list w $w l $l nf $nf guard 1 glc 1 grc $right gtc 0 gbc 0 topc 1 botc 0]]
     set ring [bounds [rects $name {psubdiff nsubdiff psubdiffcont nsubdiffcont}]]
     set outline [bounds [rects $name {psubdiff nsubdiff nwell}]]
     set dx [expr {$x - [lindex $outline 0]}]
@@ -189,8 +207,8 @@ foreach {unit name dx dy drain gate source body} $placed {
 
 # --------------------------------------------------------------------------------------
 # track order in each channel, nearest the row first
-set lower_nets {VSS VDD tail f1 f2 outp outn s1 s2 inp inn xp xn vcmi rp rn ap an bp bn vcm nbias vctl}
-set upper_nets {VSS inp inn nbias pbias pcas ncas vctl cm1 cm1_b cm2 cm2_b xp xn}
+set lower_nets {VSS VDD tail f1 f2 outp outn s1 s2 inp inn xp xn vcmi ap an bp bn vcm nbias vctl rt sa da db dp cg cp}
+set upper_nets {VSS inp inn nbias pbias pcas ncas vctl cm1 cm1_b cm2 cm2_b xp xn vcmi tail rt da db dp cg cp}
 set pitch 0.8
 set k 0
 foreach net $lower_nets { set track_lower($net) [expr {-1.6 - $k * $pitch}]; incr k }
@@ -234,16 +252,22 @@ foreach net $upper_nets {
 
 # --------------------------------------------------------------------------------------
 # capacitors: the Cint array under the lower channel, single units in a column beside it
-set mim sky130_fd_pr__cap_mim_m3_1
 proc cap_cell {w} {
-    global mim
-    return [device_cell $mim [list w $w l $w]]
+    set name bhisti_ota_mim[string map {. p} $w]
+    if {[lsearch -exact [cellname list allcells] $name] < 0} { draw_mim_unit $name $w }
+    return $name
 }
 
-proc cap_geometry {name} {
-    set top [bounds [rects $name {mimcapcontact}]]
-    set bottom [bounds [rects $name {metal3}]]
-    return [list $top $bottom]
+# bottom plate and the x of the top plate's strap, in the unit's own um
+proc cap_geometry {w} {
+    set outer [expr {$w + 0.28}]
+    return [list [list 0 0 $outer $outer] [expr {$outer / 2.0}]]
+}
+
+# A unit placed upside down has its strap on the lower edge.
+proc place_unit {name x y flip} {
+    place $name $x $y
+    if {$flip} { upsidedown }
 }
 
 # strap from a capacitor up to its track: metal3 ends in via2, metal4 in via3 and via2
@@ -263,47 +287,45 @@ proc strap_up {layer net x y0} {
 
 # single capacitors: unit  width  top  bottom
 set singles {
-    CRP  30 rp   VSS
     CV1  30 vcmi VSS
     CCP  7  vctl outp
     CSP  5  bp   ap
     CSN  5  bn   an
     CCN  7  vctl outn
     CV2  30 vcmi VSS
-    CRN  30 rn   VSS
 }
 set cap_pitch 34.0
-set cols 6
-set rows 3
-set array_width [expr {$cols * $cap_pitch}]
+set cols 5
+set rows 4
 set array_left 10.0
-# Cint array. Row r column c holds the p side where r + c is even. A unit whose top plate
+
+# Cint array, ten units a side. Rows 0 and 3 hold the p side in the even columns, rows 1 and 2
+# in the odd ones, so both sides share one centroid. A unit whose top plate
 # is inp reaches the metal4 inp bus above its row and the metal3 outn bus below it; an inn
-# unit the reverse, so no strap crosses a bus of the other net.
+# unit the reverse, so no strap crosses a bus of the other net. Only the 0.6 um top plate
+# strap crosses the unit's edge on metal4.
 set unit [cap_cell 30]
-lassign [cap_geometry $unit] tplate bplate
+lassign [cap_geometry 30] bplate strap_x
 set cell_h [expr {[lindex $bplate 3] - [lindex $bplate 1]}]
 set row_pitch [expr {$cell_h + 8.0}]
 set array_top [expr {$lower_bottom - 6.0}]
-set buses {}
 for {set r 0} {$r < $rows} {incr r} {
     set ytop [expr {$array_top - $r * $row_pitch}]
     for {set c 0} {$c < $cols} {incr c} {
         set x [expr {$array_left + $c * $cap_pitch}]
-        set dx [expr {$x - [lindex $bplate 0]}]
-        set dy [expr {$ytop - [lindex $bplate 3]}]
-        place $unit $dx $dy
-        set xm [expr {([lindex $tplate 0] + [lindex $tplate 2]) / 2 + $dx}]
-        set t_top [expr {[lindex $tplate 3] + $dy}]
-        set t_bot [expr {[lindex $tplate 1] + $dy}]
-        set b_top [expr {[lindex $bplate 3] + $dy}]
-        set b_bot [expr {[lindex $bplate 1] + $dy}]
-        if {($r + $c) % 2 == 0} {
+        set y [expr {$ytop - $cell_h}]
+        set flip [expr {$r == 1 || $r == 2}]
+        set up [expr {($c + $flip) % 2 == 0}]
+        place_unit $unit $x $y [expr {!$up}]
+        set xm [expr {$x + $strap_x}]
+        set b_top $ytop
+        set b_bot $y
+        if {$up} {
             # inp up on metal4, outn down on metal3
-            paint_box metal4 [expr {$xm - 2}] [expr {$t_top - 0.1}] [expr {$xm + 2}] [expr {$b_top + 3.1}]
+            paint_box metal4 [expr {$xm - 0.3}] [expr {$b_top - 0.1}] [expr {$xm + 0.3}] [expr {$b_top + 3.1}]
             paint_box metal3 [expr {$xm - 2}] [expr {$b_bot - 3.1}] [expr {$xm + 2}] [expr {$b_bot + 0.1}]
         } else {
-            paint_box metal4 [expr {$xm - 2}] [expr {$b_bot - 3.1}] [expr {$xm + 2}] [expr {$t_bot + 0.1}]
+            paint_box metal4 [expr {$xm - 0.3}] [expr {$b_bot - 3.1}] [expr {$xm + 0.3}] [expr {$b_bot + 0.1}]
             paint_box metal3 [expr {$xm - 2}] [expr {$b_top - 0.1}] [expr {$xm + 2}] [expr {$b_top + 3.1}]
         }
     }
@@ -312,7 +334,7 @@ for {set r 0} {$r < $rows} {incr r} {
 # buses above and below each row; inp and outp leave on the left, inn and outn on the right
 set bus_left_m4 [expr {$array_left - 3.0}]
 set bus_left_m3 [expr {$array_left - 6.0}]
-set array_right [expr {$array_left + ($cols - 1) * $cap_pitch + [lindex $bplate 2] - [lindex $bplate 0]}]
+set array_right [expr {$array_left + ($cols - 1) * $cap_pitch + $cell_h}]
 set bus_right_m4 [expr {$array_right + 3.0}]
 set bus_right_m3 [expr {$array_right + 6.0}]
 set first_top [expr {$array_top}]
@@ -349,33 +371,31 @@ set x [expr {$bus_right_m3 + 4.0}]
 set y [expr {$lower_bottom - 4.0}]
 set widest 0.0
 foreach {unit w top bottom} $singles {
-    lassign [cap_geometry [cap_cell $w]] tplate bplate
-    set widest [expr {max($widest, [lindex $bplate 2] - [lindex $bplate 0])}]
+    set widest [expr {max($widest, $w + 0.28)}]
 }
 set bundle [expr {$x + $widest + 2.5}]
 set k 0
 foreach {unit w top bottom} $singles {
     set name [cap_cell $w]
-    lassign [cap_geometry $name] tplate bplate
-    set dx [expr {$x - [lindex $bplate 0]}]
-    set dy [expr {$y - [lindex $bplate 3]}]
-    place $name $dx $dy
+    lassign [cap_geometry $w] bplate strap_x
+    set side [lindex $bplate 2]
+    place_unit $name $x [expr {$y - $side}] 0
     set x4 [expr {$bundle + 5.0 * $k}]
     set x3 [expr {$x4 + 2.5}]
 
-    # top plate up into the gap above, then across on metal4
-    set xt [expr {[lindex $tplate 2] + $dx - 1.0}]
+    # top plate strap up into the gap above, then across on metal4
+    set xt [expr {$x + $strap_x}]
     set gy [expr {$y + 1.5}]
-    paint_box metal4 [expr {$xt - 0.5}] [expr {[lindex $tplate 3] + $dy - 0.1}] [expr {$xt + 0.5}] [expr {$gy + 0.5}]
-    paint_box metal4 [expr {$xt - 0.5}] [expr {$gy - 0.5}] [expr {$x4 + 0.5}] [expr {$gy + 0.5}]
+    paint_box metal4 [expr {$xt - 0.3}] [expr {$y - 0.1}] [expr {$xt + 0.3}] [expr {$gy + 0.5}]
+    paint_box metal4 [expr {$xt - 0.3}] [expr {$gy - 0.5}] [expr {$x4 + 0.5}] [expr {$gy + 0.5}]
     strap_up metal4 $top $x4 [expr {$gy - 0.5}]
 
     # bottom plate across on metal3 at mid-height
-    set my [expr {([lindex $bplate 1] + [lindex $bplate 3]) / 2 + $dy}]
-    paint_box metal3 [expr {[lindex $bplate 2] + $dx - 0.1}] [expr {$my - 0.5}] [expr {$x3 + 0.5}] [expr {$my + 0.5}]
+    set my [expr {$y - $side / 2.0}]
+    paint_box metal3 [expr {$x + $side - 0.1}] [expr {$my - 0.5}] [expr {$x3 + 0.5}] [expr {$my + 0.5}]
     strap_up metal3 $bottom $x3 [expr {$my - 0.5}]
 
-    set y [expr {[lindex $bplate 1] + $dy - 3.0}]
+    set y [expr {$y - $side - 3.0}]
     incr k
 }
 
