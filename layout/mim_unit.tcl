@@ -77,3 +77,13 @@ proc mim_frame {x y size edge u1 v1 u2 v2} {
         default {error "mim_unit: no edge $edge"}
     }
 }
+
+# The unit as a cell of its own, with the contact and strap on its upper edge at the middle, so
+# that the strap ends on the metal3 edge at x = (side + 0.28) / 2 for the caller to continue.
+proc draw_mim_unit {name side} {
+    set parent [cellname list self]
+    load $name
+    mim_unit 0 0 $side top [expr {[mim_footprint $side] / 2.0}] 0.0
+    save $name
+    load $parent
+}
