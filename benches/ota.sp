@@ -25,11 +25,12 @@ rpol pol 0 1k
 rpolb pol_b hi 1k
 xpd vdd vss det det_b rst rst_b xfer xfer_b pol pol_b inp inn bhisti_pd
 
-* CMFB held with the refresh capacitors on the outputs
-rcm1 cm1 0 1k
-rcm1b cm1_b hi 1k
-rcm2 cm2 hi 1k
-rcm2b cm2_b 0 1k
+* CMFB held as in transfer, which happens inside the cm1 window: the refresh capacitors sit on
+* vcmi and the CMFB sampling capacitors on vcm and nbias, so neither set loads the loops
+rcm1 cm1 hi 1k
+rcm1b cm1_b 0 1k
+rcm2 cm2 0 1k
+rcm2b cm2_b hi 1k
 
 vmeas vdd vdd_ota 0
 xota vdd_ota vss inp inn outp outn nbias ncas pbias pcas vcm vcmi cm1 cm1_b cm2 cm2_b bhisti_ota
@@ -138,12 +139,18 @@ let tcm = abs(tc)
 let tdp = 180/pi*cph(td)
 let tcp = 180/pi*cph(tc)
 let dc_gain_db = db(ac1.a[0])
-meas ac ugf when tdm=1 fall=1
-meas ac cm_ugf when tcm=1 fall=1
+
+* The floating CMFB node makes a notch near 30 Hz in which the common-mode return ratio can dip
+* through 1, so the crossover is the last falling crossing. Phases are wrapped into one turn
+* because cph can run past -360 degrees.
+meas ac ugf when tdm=1 fall=last
+meas ac cm_ugf when tcm=1 fall=last
 meas ac ph_d find tdp at=ugf
 meas ac ph_c find tcp at=cm_ugf
-let pm_deg = 180+ph_d
-let cm_pm_deg = 180+ph_c
+let pm_raw = 180+ph_d
+let cm_pm_raw = 180+ph_c
+let pm_deg = pm_raw-360*floor((pm_raw+180)/360)
+let cm_pm_deg = cm_pm_raw-360*floor((cm_pm_raw+180)/360)
 let ugf_mhz = ugf/1e6
 let cm_ugf_mhz = cm_ugf/1e6
 echo "pm_deg = $&pm_deg"
