@@ -146,6 +146,39 @@ def test_line_picks_the_larger_change_with_its_sign(low_period, high_period, exp
     assert meter.line(edges, cycles(edges), figures)["line_pct"] == pytest.approx(expected, abs=1e-6)
 
 
+def displace(edges, index, shift):
+    """Move one detector edge by shift and the next by half of it: cycles of +2, -1 and -1 shift."""
+    edges[index] += shift
+    edges[index + 2] += shift / 2
+
+
+@pytest.mark.parametrize("low_shift, high_shift, expected", [
+    (-2.5e-9, 10e-9, 2.0 * 0.997), (10e-9, -2.5e-9, 2.0 * 1.002), (-10e-9, 2.5e-9, -2.0 * 1.002),
+])
+def test_line_worst_cycle_is_taken_against_its_own_level(low_shift, high_shift, expected):
+    # each level has its own period, and the larger displacement wins in either level
+    edges = regular(250e-9 / 1.002, 21)
+    edges += [edges[-1] + 1e-6 + index * 250e-9 for index in range(21)]
+    edges += [edges[-1] + 1e-6 + index * 250e-9 / 0.997 for index in range(21)]
+    displace(edges, 10, low_shift)
+    displace(edges, 52, high_shift)
+    figures = {
+        "low_start_us": 0.0, "low_stop_us": edges[20] * 1e6,
+        "mid_start_us": edges[21] * 1e6, "mid_stop_us": edges[41] * 1e6,
+        "high_start_us": edges[42] * 1e6, "high_stop_us": edges[62] * 1e6,
+    }
+    result = meter.line(edges, cycles(edges), figures)
+    assert result["worst_cycle_pct"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_line_without_a_window_fails():
+    edges = regular(250e-9, 63)
+    figures = {"low_start_us": 0.0, "low_stop_us": edges[20] * 1e6,
+               "mid_start_us": edges[21] * 1e6, "mid_stop_us": edges[41] * 1e6}
+    with pytest.raises(meter.MeasureError):
+        meter.line(edges, cycles(edges), figures)
+
+
 # settling and deviation
 
 def test_settle_time_is_the_end_of_the_last_cycle_outside_the_band():

@@ -229,20 +229,24 @@ def decay_ratio(points, baseline, start, count=DECAY_CYCLES):
             / sum(error * error for error in errors[:-1]))
 
 
+def cycle_errors_pct(edges, inside, period):
+    """Period of each detector cycle against the window's mean period, in percent."""
+    return [period_error_pct((edges[last] - edges[first]) / (last - first), period)
+            for first, last in inside]
+
+
 # bench figures
 
 def accuracy(edges, cycles, figures):
     start, stop = need(figures, "window_start_us") * 1e-6, need(figures, "window_stop_us") * 1e-6
     reference = need(figures, "tref_ns") * 1e-9
     period, inside = mean_period(edges, cycles, start, stop, even=True)
-    worst = signed_worst([period_error_pct((edges[last] - edges[first]) / (last - first), period)
-                          for first, last in inside])
     return {
         "freq_mhz": 1e-6 / period,
         "period_ns": period * 1e9,
         "period_error_pct": period_error_pct(period, reference),
         "window_cycles": len(inside),
-        "worst_cycle_pct": worst,
+        "worst_cycle_pct": signed_worst(cycle_errors_pct(edges, inside, period)),
     }
 
 
@@ -275,11 +279,13 @@ def lock(edges, cycles, figures):
 
 
 def line(edges, cycles, figures):
-    frequencies = {}
+    frequencies, errors = {}, []
     for label in ("low", "mid", "high"):
         start = need(figures, f"{label}_start_us") * 1e-6
         stop = need(figures, f"{label}_stop_us") * 1e-6
-        frequencies[label] = 1.0 / mean_period(edges, cycles, start, stop, even=True)[0]
+        period, inside = mean_period(edges, cycles, start, stop, even=True)
+        frequencies[label] = 1.0 / period
+        errors += cycle_errors_pct(edges, inside, period)
     mid = frequencies["mid"]
     changes = [100.0 * (frequencies[label] - mid) / mid for label in ("low", "high")]
     return {
@@ -287,6 +293,7 @@ def line(edges, cycles, figures):
         "freq_mid_mhz": mid * 1e-6,
         "freq_high_mhz": frequencies["high"] * 1e-6,
         "line_pct": signed_worst(changes),
+        "worst_cycle_pct": signed_worst(errors),
     }
 
 
