@@ -104,18 +104,30 @@ crossings: all
 	signoff sim crossings/bhisti_crossings.toml lock_slow_ramp --corner tt --samples 0 \
 	  --out build/signoff/crossings.lock_slow_ramp > runs/crossings/lock_slow_ramp.txt 2>&1 || echo "failed: see runs/crossings/lock_slow_ramp.txt"
 
-# the accuracy and tone decks rerun with the step limit halved, beside the CI decks, at CONVERGE_CORNERS
-CONVERGE_CORNERS ?= tt,ff_hot
+# The whole-circuit decks rerun with the step limit halved, beside the decks as CI runs them. The
+# halved decks include a copy of the harness whose tmax is half of the one in benches/harness.inc.
+CONVERGE_CORNERS ?= tt,ss_cold,ff_hot
+CONVERGE_BENCHES ?= accuracy lock line tone
+CONVERGE_DIR ?= runs/convergence
+build/convergence/harness.inc: benches/harness.inc
+	@mkdir -p build/convergence
+	awk '/^\.csparam tmax=[0-9.]+n$$/ { split($$2, value, "="); printf ".csparam tmax=%gn\n", value[2] / 2; halved = 1; next } \
+	  { print } END { exit !halved }' $< | \
+	  sed -e 's#^\.include \.\./spice/#.include ../../spice/#' -e 's#^\.include \.\./build/#.include ../#' \
+	    -e 's#^\.include \([a-z_]*\.inc\)$$#.include ../../benches/\1#' > $@.tmp || \
+	  { echo "no tmax in ns to halve in $<"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
 build/convergence/%.sp: benches/%.sp
 	@mkdir -p build/convergence
-	sed -e 's/^tran 0.3n \([0-9.]*u\) 0 0.3n$$/tran 0.15n \1 0 0.15n/' -e 's#^.include harness.inc#.include ../../benches/harness.inc#' $< > $@
-	@grep -q '^tran 0.15n' $@ || { echo "no 0.3 ns step limit to halve in $<"; rm -f $@; exit 1; }
+	sed -e '/^\.include harness\.inc$$/!s#^\.include \([a-z_]*\.inc\)$$#.include ../../benches/\1#' $< > $@
+	@grep -q '^tran \$$&tmax' $@ || { echo "$< does not take its step limit from the harness"; rm -f $@; exit 1; }
 
-convergence: all build/convergence/accuracy.sp build/convergence/tone.sp
-	@mkdir -p runs/convergence
-	@for bench in accuracy tone; do \
+convergence: all build/convergence/harness.inc $(patsubst %,build/convergence/%.sp,$(CONVERGE_BENCHES))
+	@mkdir -p $(CONVERGE_DIR)
+	@for bench in $(CONVERGE_BENCHES); do \
 	  signoff sim crossings/bhisti_crossings.toml $$bench $${bench}_half_step --corner $(CONVERGE_CORNERS) --samples 0 \
-	    --out build/signoff/convergence.$$bench > runs/convergence/$$bench.txt 2>&1 || echo "failed: see runs/convergence/$$bench.txt"; \
+	    --out build/signoff/convergence.$$bench > $(CONVERGE_DIR)/$$bench.txt 2>&1 || echo "failed: see $(CONVERGE_DIR)/$$bench.txt"; \
 	done
 
 clean:
