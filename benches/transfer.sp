@@ -102,7 +102,7 @@ alterparam tref = $tref_s
 reset
 
 save v(xpd.pp) v(xpd.pn) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(period) v(window)
-tran 0.1n $tstop
+tran 0.3n $tstop
 let vd = v(xpd.pp)-v(xpd.pn)
 let vo = v(outp)-v(outn)
 let cm = 0.5*(v(inp)+v(inn))-v(vcmi)
