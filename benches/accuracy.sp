@@ -1,8 +1,9 @@
 * bhisti_clock accuracy: locked period against 2 ln2 Rref Cref, and supply power
 
 .include harness.inc
+.include near_lock.inc
 
-* a 1 us power-up, en 0.5 us later, then the loop acquires for about 6 us
+* a 1 us power-up, en 0.5 us later, then the loop settles from near its lock point
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
@@ -12,7 +13,7 @@ venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
 
 .control
 set num_threads=1
-tran 0.3n 12u 0 0.3n
+tran $&tmax 7.5u 0 $&tmax
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -20,19 +21,19 @@ wrdata det.txt detector
 
 * figures
 meas tran supply_volts find v(supply) at=2u
-meas tran supply_current avg i(vsupply) from=8u to=12u
+meas tran supply_current avg i(vsupply) from=4.5u to=7.5u
 let threshold_v = supply_volts/2
 let power_uw = -supply_current*supply_volts*1e6
 echo "threshold_v = $&threshold_v"
 echo "power_uw = $&power_uw"
 let control = v(xdut.ctlp) - v(xdut.ctln)
-meas tran control_avg avg control from=8u to=12u
+meas tran control_avg avg control from=4.5u to=7.5u
 let control_v = control_avg
 echo "control_v = $&control_v"
 echo "ramp_end_us = 1"
 echo "enable_us = 1.5"
-echo "window_start_us = 8"
-echo "window_stop_us = 12"
+echo "window_start_us = 4.5"
+echo "window_stop_us = 7.5"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -11,7 +11,7 @@ venable enable_src 0 pwl(0 0 1000u {vdd})
 
 .control
 set num_threads=1
-tran 0.5n 1080u 0 0.3n
+tran 0.5n 1080u 0 $&tmax
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)

@@ -24,7 +24,7 @@ set half = "$&half"
 
 * The run stops inside the slot, and en falls 20 ns later (10 ns in the shorter reset slot).
 stop when time > 12u when v(xdut.det) > $half
-tran 0.3n 27u 0 0.3n
+tran $&tmax 27u 0 $&tmax
 let drop = time[length(time) - 1] + 20n
 let drop_detect_us = drop * 1e6
 alter @vdrop_detect[pulse] = [ 0 $&low $&drop 1n 1n 2u 1 ]

@@ -19,7 +19,7 @@ bcpu vdd_ip vss_ip i = 25m*v(cpu_phase)
 
 .control
 set num_threads=1
-tran 0.5n 40u 0 0.3n
+tran 0.5n 40u 0 $&tmax
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)

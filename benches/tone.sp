@@ -1,11 +1,12 @@
 * bhisti_clock tone: 100 mVpp, 100 kHz on VDD and then on ground
 
 .include harness.inc
+.include near_lock.inc
 
 * one whole tone period on each rail, zero at both ends, after a 1 us power-up and a settled baseline
-bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 12u) && (time < 22u) ? 0.05*sin(6.283185307e5*(time - 12u)) : 0)
+bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 7.5u) && (time < 17.5u) ? 0.05*sin(6.283185307e5*(time - 7.5u)) : 0)
 rsupply supply vdd_ip 2
-bground ground 0 v = ((time > 22u) && (time < 32u) ? 0.05*sin(6.283185307e5*(time - 22u)) : 0)
+bground ground 0 v = ((time > 17.5u) && (time < 27.5u) ? 0.05*sin(6.283185307e5*(time - 17.5u)) : 0)
 rground vss_ip ground 2
 venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
 
@@ -13,7 +14,7 @@ venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
 
 .control
 set num_threads=1
-tran 0.3n 32u 0 0.3n
+tran $&tmax 27.5u 0 $&tmax
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -25,12 +26,12 @@ let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
 echo "ramp_end_us = 1"
 echo "enable_us = 1.5"
-echo "base_start_us = 8"
-echo "base_stop_us = 12"
-echo "vdd_start_us = 12"
-echo "vdd_stop_us = 22"
-echo "gnd_start_us = 22"
-echo "gnd_stop_us = 32"
+echo "base_start_us = 4.5"
+echo "base_stop_us = 7.5"
+echo "vdd_start_us = 7.5"
+echo "vdd_stop_us = 17.5"
+echo "gnd_start_us = 17.5"
+echo "gnd_stop_us = 27.5"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n
