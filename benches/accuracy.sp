@@ -3,17 +3,18 @@
 .include harness.inc
 .include near_lock.inc
 
-* a 1 us power-up, en 0.5 us later, then the loop settles from near its lock point
-vsupply supply 0 pwl(0 0 1u {vdd})
+* the supply at its level from the start (see near_lock.inc), en at 0.2 us, then the loop settles
+* from near its lock point for 3.8 us before a 3 us window
+vsupply supply 0 {vdd}
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
-venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
+venable enable_src 0 pwl(0 0 0.2u 0 0.21u {vdd})
 
 .save v(xdut.det) v(clk_out) v(vss_ip) v(supply) v(xdut.ctlp) v(xdut.ctln) i(vsupply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran $&tmax 7.5u 0 $&tmax
+tran $&tmax 7u 0 $&tmax
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -21,19 +22,19 @@ wrdata det.txt detector
 
 * figures
 meas tran supply_volts find v(supply) at=2u
-meas tran supply_current avg i(vsupply) from=4.5u to=7.5u
+meas tran supply_current avg i(vsupply) from=4u to=7u
 let threshold_v = supply_volts/2
 let power_uw = -supply_current*supply_volts*1e6
 echo "threshold_v = $&threshold_v"
 echo "power_uw = $&power_uw"
 let control = v(xdut.ctlp) - v(xdut.ctln)
-meas tran control_avg avg control from=4.5u to=7.5u
+meas tran control_avg avg control from=4u to=7u
 let control_v = control_avg
 echo "control_v = $&control_v"
-echo "ramp_end_us = 1"
-echo "enable_us = 1.5"
-echo "window_start_us = 4.5"
-echo "window_stop_us = 7.5"
+echo "ramp_end_us = 0"
+echo "enable_us = 0.2"
+echo "window_start_us = 4"
+echo "window_stop_us = 7"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

@@ -3,17 +3,18 @@
 .include harness.inc
 .include near_lock.inc
 
-* a 1 us power-up, then each level settles for 4 us after its step and is measured for 3 us
-vsupply supply 0 pwl(0 0 1u 1.62 7.5u 1.62 8.5u 1.80 15.5u 1.80 16.5u 1.98)
+* 1.62 V from the start (see near_lock.inc), then 0.5 us steps to 1.80 and 1.98 V; each level is
+* measured for 2.5 us, 3.8 us after en rises or 3 us after its step ends
+vsupply supply 0 pwl(0 1.62 6.5u 1.62 7u 1.80 12.5u 1.80 13u 1.98)
 rsupply supply vdd_ip 2
 rground vss_ip 0 2
-venable enable_src 0 pwl(0 0 1.5u 0 1.51u 1.62)
+venable enable_src 0 pwl(0 0 0.2u 0 0.21u 1.62)
 
 .save v(xdut.det) v(clk_out) v(vss_ip) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran $&tmax 23.5u 0 $&tmax
+tran $&tmax 18.5u 0 $&tmax
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -21,14 +22,14 @@ wrdata det.txt detector
 
 * figures
 echo "threshold_v = 0.81"
-echo "ramp_end_us = 1"
-echo "enable_us = 1.5"
-echo "low_start_us = 4.5"
-echo "low_stop_us = 7.5"
-echo "mid_start_us = 12.5"
-echo "mid_stop_us = 15.5"
-echo "high_start_us = 20.5"
-echo "high_stop_us = 23.5"
+echo "ramp_end_us = 0"
+echo "enable_us = 0.2"
+echo "low_start_us = 4"
+echo "low_stop_us = 6.5"
+echo "mid_start_us = 10"
+echo "mid_stop_us = 12.5"
+echo "high_start_us = 16"
+echo "high_stop_us = 18.5"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

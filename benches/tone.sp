@@ -3,18 +3,19 @@
 .include harness.inc
 .include near_lock.inc
 
-* one whole tone period on each rail, zero at both ends, after a 1 us power-up and a settled baseline
-bsupply supply 0 v = {vdd}*min(time/1u, 1) + ((time > 7.5u) && (time < 17.5u) ? 0.05*sin(6.283185307e5*(time - 7.5u)) : 0)
+* the supply at its level from the start (see near_lock.inc), en at 0.2 us, a zero-tone baseline
+* from 4 to 6.5 us, then one whole tone period on each rail, zero at both ends
+bsupply supply 0 v = {vdd} + ((time > 6.5u) && (time < 16.5u) ? 0.05*sin(6.283185307e5*(time - 6.5u)) : 0)
 rsupply supply vdd_ip 2
-bground ground 0 v = ((time > 17.5u) && (time < 27.5u) ? 0.05*sin(6.283185307e5*(time - 17.5u)) : 0)
+bground ground 0 v = ((time > 16.5u) && (time < 26.5u) ? 0.05*sin(6.283185307e5*(time - 16.5u)) : 0)
 rground vss_ip ground 2
-venable enable_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
+venable enable_src 0 pwl(0 0 0.2u 0 0.21u {vdd})
 
 .save v(xdut.det) v(clk_out) v(vss_ip) v(supply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
-tran $&tmax 27.5u 0 $&tmax
+tran $&tmax 26.5u 0 $&tmax
 let clk = v(clk_out) - v(vss_ip)
 wrdata clk.txt clk
 let detector = v(xdut.det) - v(vss_ip)
@@ -24,14 +25,14 @@ wrdata det.txt detector
 meas tran supply_volts find v(supply) at=2u
 let threshold_v = supply_volts/2
 echo "threshold_v = $&threshold_v"
-echo "ramp_end_us = 1"
-echo "enable_us = 1.5"
-echo "base_start_us = 4.5"
-echo "base_stop_us = 7.5"
-echo "vdd_start_us = 7.5"
-echo "vdd_stop_us = 17.5"
-echo "gnd_start_us = 17.5"
-echo "gnd_stop_us = 27.5"
+echo "ramp_end_us = 0"
+echo "enable_us = 0.2"
+echo "base_start_us = 4"
+echo "base_stop_us = 6.5"
+echo "vdd_start_us = 6.5"
+echo "vdd_stop_us = 16.5"
+echo "gnd_start_us = 16.5"
+echo "gnd_stop_us = 26.5"
 
 * period reference
 meas tran replica_current find i(vreplica_r) at=10n

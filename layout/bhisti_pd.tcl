@@ -14,8 +14,12 @@ box 0um 0um 1um 1um
 set bus_y 2.0
 set track_pitch 0.9
 set track_w 0.4
-set tracks {VSS pp VDD pn outp outn tp tn fa a1 a2 a3 xfer_b xfer fb b1 b2 b3
-            rst rst_b up dp un dn gpa gna gpb gnb pol pol_b det det_b}
+# The legs float on their far ends from the end of detect to the end of transfer, so every charge
+# coupled into a leg then reaches the integrator as part of the sample. Their tracks therefore keep
+# away from xfer and xfer_b and from the tracks of the other leg: fa and the A leg's nodes lie beside
+# tp, fb and the B leg's nodes beside tn, which the crossing switches hold at the integrator inputs.
+set tracks {VSS pp VDD pn outp outn tp fa a1 a2 a3 tn fb b1 b2 b3
+            up dp un dn rst rst_b xfer_b xfer gpa gna gpb gnb pol pol_b det det_b}
 set ports {VDD VSS det det_b rst rst_b xfer xfer_b pol pol_b outp outn}
 set labelled {pp pn fa fb}
 

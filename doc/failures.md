@@ -28,7 +28,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Transfer charge lifted the integrator inputs.** The reset destroyed the charge that the transfer switches left on the plates, and the PMOS rail switch injected more than the NMOS when det opened. Together that was 31 to 37 fC of common-mode charge each detector cycle (about 65 nA), which held the integrator's inputs 60 to 85 mV above vcmi. Shorted lvt dummies on the plates, clocked by xfer_b, give it back, which leaves -5 to +8 fC on the extracted detector.
 
-**Extracted MIM units added Cref.** Magic counts metal4 over metal3 through the MIM as capacitance between the plates, 11 fF a unit with full contact coverage, so eight small units would have lengthened the period by 1.7%. The detector uses four units at reduced contact coverage (19 fF in all), and the plates bench counts that coupling in its net term, against which the far-end trims are set.
+**Extracted MIM units added Cref.** Magic counts metal4 over metal3 through the MIM as capacitance between the plates, 11 fF a unit with full contact coverage, so eight small units would have lengthened the period by 1.7%. A first fix used four units at reduced contact coverage (19 fF in all) and set the far-end trims against that coupling. The sky130A tech file orders the MIM plate's plane after metal4, so extraction lets no shield in between; in silicon the capm plate, tied to metal4, lies between the two metals and the coupling is not there, so that balance rested on capacitance that silicon does not have and silicon would have run about 0.9% fast. Each unit now carries one minimum via3 contact and a 0.34 um strap (layout/mim_unit.tcl), which leaves 0.13 fF a unit against 3.07 fF for the kit's PCell at its default coverage (runs/mim_unit/mim_unit.txt), and the far-end trims (MTA, MTB) are set against the physical plate capacitance alone.
+
+**Plate drops coupled by the routing.** With the one-contact units in place the extracted detector still held 4.75 fF between pp and pn beyond the units, 0.97% of the period at tt (plates bench). The metal drops from the two plates and the leg tracks of the A and B halves ran side by side in the bus. The drops now keep 8 um from the other plate and the leg tracks are apart, which brings the coupling to 0.074% at tt, 0.064% at ss_cold and 0.086% at ff_hot (row plate_coupling, at most 0.1%).
 
 **Transfer switches at threshold.** Body effect at VDD/2 brought 4 um lvt transfer switches to threshold at ss, -40 C, and only 64% of the charge moved. They are now 16 um wide (90%).
 
@@ -50,12 +52,21 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Still open: the ring stops at fs, 125 C, 1.98 V** at the control floor. The lvt ring PMOS carry the floor current with Vsg near zero and the stage gain falls too low. Three times the floor current does not restart it, and the 4.5 times that does puts fmin at 3.4 MHz at tt. Ring PMOS at L=1 cured it but widened the spread over the corners, so it was not taken.
 
+## Integrator (bhisti_ota)
 
 **Slewing at 12 uA.** A 12 uA OTA could not move a 2 pF sample in 94 ns (52% moved at ss, -40 C). The OTA now draws 27 uA, which moves about 89% of a 210 mV sample in the slot and 96% or more of a 90 to 150 mV one.
 
 **Loop bandwidth under the tone at ss_cold.** With Cint at 21.9 pF a side the loop gain was 0.24 at ss_cold, where the detector cycle is 0.61 us, so the loop passed about 93% of the ring's own supply sensitivity at 100 kHz, and each line window still held a sixth of its supply step. Supply tone, ground tone and line read 1.02%, 1.26% and -0.62% there. The lock-point fix (the tracking driver) lowered that loop gain to 0.19. Cint is now 16.4 pF a side, and the driver's tail copy and header mirror were matched better, which gives 0.34 at ss_cold and 0.45 at tt, and line, both tones and the zero-tone baseline are met at ss_cold.
 
-**Input refresh multiplies the OTA offset.** A refresh of 1.8 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2, holds the input common mode within 2 mV of vcmi at every corner. Each share also removes Cr times the input offset as differential charge, so the loop locks about 2.8 offsets off zero, and two tt mismatch samples of a partial accuracy run read -1.05% and -1.26%. A refresh that injects common-mode charge only, through matched capacitors from one node, is the fix to try.
+**Input refresh multiplies the OTA offset.** A refresh of 1.8 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2, held the input common mode within 2 mV of vcmi at every corner. Each share also removed Cr times the input offset as differential charge, so the loop locked about 2.8 offsets off zero: the eight tt mismatch samples read -0.64 to +0.09% (mean -0.384%, standard deviation 0.234 points). The switched refresh is gone. A continuous common-mode loop compares the OTA's tail with a replica biased at vcmi and drives matched sinks and sources on the two inputs, so it moves common-mode current only; the samples then read -0.39 to -0.14% (mean -0.291%, standard deviation 0.083 points) in a trial run before the detector's routing was changed (runs/attempts/refresh_offset.md).
+
+**Common-mode loop shorted by a net name.** The first netlist of the common-mode loop reused the names an, bn and bp for the sense mirror's nodes, which the OTA already used for its own branches, so the netlist joined the loop to those branches. The loop's nodes are now da, db and dp.
+
+**No model bin at L=24.** The common-mode sinks and sources were first drawn at L=24 for a current of about 20 nA; the kit's models have no bin there and ngspice stopped. They are L=20.
+
+**Tap spacing on long devices.** The L=20 sinks and sources failed the latch-up rules LU.2 and LU.3, because a single tap column left part of each device too far from a tap. They carry a second tap column.
+
+**Class-A common-mode loop left the inputs low.** A first loop with class-A mirrors left the input common mode 60 mV under vcmi. The mirrors are now class AB (ratios of 1.1) and drive both the sinks and the sources.
 
 **Input common mode left to drift.** With only pseudo-resistors and the plates' stray charge to hold them, the integrator's inputs are still 119 to 145 mV above vcmi 90 us after power-up. A switched-capacitor refresh (0.5 pF a side, charged from vcmi in cm1 and shared with the inputs in cm2) brought that to +16.5 mV at tt and +12.5 mV at ss, -40 C in the lock bench. With the refresh in place, though, the whole-circuit tone bench at tt showed excursions of several detector cycles during the ground tone (45% peak) that the runs without it did not show, and the line bench at ff_hot read -4%. The refresh was taken out of this release until that is understood. A common-mode current of about 50 nA into the inputs, from the detector, also remains to be found; with the refresh it pulled vcmi about 29 mV above VDD/2 through its 0.55 Mohm source.
 
@@ -75,13 +86,17 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **CI over its CPU budget.** With the detector and integrator extracted, a simulated microsecond of the whole circuit costs about twice what it did on schematics, and the lower loop gain lengthened the benches, so the signoff run summed 294 minutes of ngspice analysis against a budget of 180. The lock, accuracy and line runs were then shortened to 30, 12 and 32 us (450 simulated microseconds in all, from 529), and the clean-clone CI run of commit 9e17d35 took 174.5 CPU minutes and 26 min 6 s. The same run with two more simulations beside it took 211.3, because its Newton iterations cost up to twice as much, so the margin is thin. A longer step limit moves the accuracy figure by 0.2 points, so it is not a way to buy more.
 
-**A sequencer latch flipped within one step.** In the tone run at ff_hot the latch that holds divided fell from 2.02 V to 0.08 V within one 0.3 ns step at 13.547 us, with its gate window closed and its input steady, while ph0, ph4 and the detect window switched at the same instant. det missed a toggle, one detector cycle held three clk_out periods, and the loop took a sample of the wrong length (19.7% peak). With a 0.15 ns step limit the same deck has no bad cycle. Not fixed: a smaller step limit for every whole-circuit run does not fit the CPU budget.
+**A sequencer latch flipped within one step.** In the tone run at ff_hot the latch that holds divided fell from 2.02 V to 0.08 V within one 0.3 ns step at 13.547 us, with its gate window closed and its input steady, while ph0, ph4 and the detect window switched at the same instant. det missed a toggle, one detector cycle held three clk_out periods, and the loop took a sample of the wrong length (19.7% peak). With a 0.15 ns step limit the same deck has no bad cycle. A smaller step limit for every whole-circuit run did not fit the CPU budget; a relative tolerance of 1e-4 at the same limit held the latch (0.238%) for 1.5 times the CPU. The whole-circuit decks now run with Gear, KLU, reltol=1e-4 and a 0.6 ns step limit, set once in benches/harness.inc, which agrees with the 0.3 ns limit within 0.05 points (runs/convergence), and the accuracy, line and tone decks start the integrator near its lock point from values written in benches/near_lock.inc to pay for it.
 
 ## Benches
 
 **Measures evaluated twice.** Lines `.meas tran NAME param=...` outside the control block were evaluated again after the control block's transient, and the second pass failed in every run. The whole-circuit benches now measure and compute inside the control block.
 
 **Temperature sweep decks broken.** The sweep's own decks dropped every `.ends` with the final `.end`, and ran without the kit's HSPICE compatibility mode, which signoff sets only in its own run folder. The sweep now keeps `.ends` and copies the kit's spinit into each deck's folder.
+
+**Integrator margins read in a state that never transfers.** The ota bench held cm1 low and cm2 high, which hangs the refresh capacitors on the virtual grounds and the CMFB sampling capacitors on the outputs, while xfer is high only inside cm1. The feedback factor was about 0.73 instead of 0.79, and at the ss, 125 C crossing the common-mode phase of -442 degrees was printed as a margin of -262 degrees. The bench now holds the transfer state (cm1 high, cm2 low, xfer high, benches/transfer_state.inc), wraps the phase before it reads a margin and takes the last falling crossing of the return ratio, above the CMFB node's notch near 30 Hz. The ota_step bench steps the integrator in the same state.
+
+**Lock bench cut too short.** With the converged setting the lock bench was first cut to 23 us, with its final window ending at 19 us. At ss_cold the frequency was still drifting there, which biased the loop-gain fit of the kick that followed. The bench is back to 30 us with the final window from 20.5 to 26 us and the kick at 26 us.
 
 **Coincident source edges.** Stand-in pulse sources with edges at the same instant stopped the transfer bench with "timestep too small". The CMFB clocks now lag by 1 ns, as they do from their own gates.
 
