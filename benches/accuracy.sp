@@ -10,7 +10,8 @@ rsupply supply vdd_ip 2
 rground vss_ip 0 2
 venable enable_src 0 pwl(0 0 0.2u 0 0.21u {vdd})
 
-.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) v(xdut.ctlp) v(xdut.ctln) i(vsupply) i(vreplica_r) i(vreplica_c)
+.save v(xdut.det) v(clk_out) v(vss_ip) v(supply) v(xdut.ctlp) v(xdut.ctln) v(xdut.inp) v(xdut.inn) v(xdut.vcmi)
++ i(vsupply) i(vreplica_r) i(vreplica_c)
 
 .control
 set num_threads=1
@@ -31,6 +32,12 @@ let control = v(xdut.ctlp) - v(xdut.ctln)
 meas tran control_avg avg control from=4u to=7u
 let control_v = control_avg
 echo "control_v = $&control_v"
+* input common mode against vcmi once the loop and the input common-mode loop have settled
+meas tran input_p avg v(xdut.inp) from=4u to=7u
+meas tran input_n avg v(xdut.inn) from=4u to=7u
+meas tran input_ref avg v(xdut.vcmi) from=4u to=7u
+let input_cm_error_mv = 1000*((input_p + input_n)/2 - input_ref)
+echo "input_cm_error_mv = $&input_cm_error_mv"
 echo "ramp_end_us = 0"
 echo "enable_us = 0.2"
 echo "window_start_us = 4"

@@ -23,3 +23,5 @@ The whole-circuit ripple runs (ripple_clk_tt.txt, ripple_half_tt.txt) were rerun
 With the drawn detector and integrator (commit 7600fb0), ota.txt, transfer.txt, plates.txt, driver.txt, vco.txt and restart.txt were rerun with the same commands as `make crossings`; the detector and integrator ran extracted. ref.txt, vco_slow_ramp.txt and the ripple runs were not rerun: the reference is unchanged, and the ripple runs and the ring's 1 ms ramp did not fit beside the CI run. The ring's stall at fs, 125 C, 1.98 V is not in these corners; it was found by the vco bench at fs with the temperature and supply set by `--at` and stands in signoff/pending.
 
 With the threshold-tracking driver and Cint at 16.4 pF (commit 8bd3951), driver.txt and vco.txt were rerun on 2026-12-23 with the same commands as `make crossings`. The ring locks within -0.07 to +0.03 V of control (vco.lock_control_v, bias stand-in) and has duty of 46.6 to 52.7% at every crossing. At ff, 125 C, 1.62 V with high R and C (ff_hot_1v62) the vco bench counts one extra ph edge on the floor swing (floor_extra_edges = 1), with the control at its floor, far from the lock point; it is listed in signoff/pending. ota.txt, transfer.txt, plates.txt, restart.txt, ref.txt, vco_slow_ramp.txt and the ripple runs were not rerun with this driver and Cint.
+
+With the integrator held in its transfer state (cm1 high, cm2 low, xfer high), the input common-mode loop and the detector routed clear of xfer (commit 52121e3), ota.txt was rerun on 2026-12-24 with the command of `make crossings`, the detector and integrator extracted. The margins are read at the last falling crossing of the return ratio with the phase wrapped: differential 88.3 to 102.6 deg and common mode 95.0 to 99.5 deg at the six crossings, where the bench in its old state printed -261.95 deg at ss_hot. The other files were not rerun with this release.
