@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3), a review of the corners landing added R19 to R22, and a review of the landing that closed the lock point and the loop gain added R23 to R26. This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. The detector and the integrator are drawn, and the whole-circuit runs named here simulate their extracted layouts.
+The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3), a review of the corners landing added R19 to R22, and a review of the landing that closed the lock point and the loop gain added R23 to R26, and a review of the corners and drawn-core landing added R27 to R31. Work on those five added R32 to R36. This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. The detector and the integrator are drawn, and the whole-circuit runs named here simulate their extracted layouts; the reference, driver, ring and sequencer run from schematics, with the kit cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by working concrete failing cases throu
      - Charge left on the far ends of the Rref legs when the rail switches open drains onto the plates and shortens the period (about -0.9% at tt with 12 fF a side).
      - high
      - The far-end capacitance is sized against the plate capacitance so that the two terms cancel. Off dummy switches on the plates set the balance.
-     - Row plate_balance (plates bench, net term within 0.2% at tt, ss_cold and ff_hot). The extracted detector is not drawn yet, so its run is pending.
+     - Row plate_balance (plates bench on the extracted detector, net term within 0.2% at tt, ss_cold and ff_hot, in signoff/bhisti_pd.toml and the clock configuration). Since R27 the balance is against the physical plate capacitance alone.
    * - R2
      - The plate capacitance was twice its budget, which moved the period by +0.55 to +0.6%.
      - high
      - Cref is 2 pF in two 1 pF anti-parallel halves with 90 kohm legs, and R1's balance carries the plate term.
-     - The plates bench prints the plate and far-end capacitance beside the terms. The comparison with extraction is pending with the layout.
+     - The plates bench prints the extracted plate and far-end capacitance beside the terms (plate_ff, farend_ff), and the coupling that extraction adds between the plates (coupling_ff, row plate_coupling).
    * - R3
      - The period budget, summed at 1.8 V, exceeded 1% at ss, -40 C, 1.62 V with a 5 mV offset.
      - high
@@ -30,7 +30,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R4
      - Transfer switches at the virtual ground had no gate drive at ss, -40 C, 1.62 V, so the loop gain collapsed.
      - high
-     - nfet_01v8_lvt transfer switches, 16 um wide, with the input common mode at VDD/2 (see C1). At ss, -40 C, 1.57 V the switch is still close to threshold because of body effect, so the margin is thin: 94% of the sample moves there, but only 68% at ss, -40 C with low R and C, where the sample is large and the OTA slews (listed).
+     - nfet_01v8_lvt transfer switches, 16 um wide, with the input common mode at VDD/2 (see C1). At ss, -40 C, 1.57 V the switch is still close to threshold because of body effect, so the margin is thin: with the drawn detector and integrator 93.8% of the sample moves there and 87.3% at ss, -40 C with low R and C, where the sample is large and the OTA slews (runs/crossings/transfer.txt, commit 7600fb0).
      - Row transfer_charge (transfer bench at tt, ss_cold and ff_hot). The 1.57 V case is in ``make crossings``.
    * - R5
      - A replica leg that draws its own mismatch makes the reference move with the sample.
@@ -40,7 +40,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R6
      - The lock bench ended at the start-up limit, and the tone started before the loop had settled.
      - medium
-     - The lock bench runs 40 us after a 10 us supply ramp and judges settling against its last 10 us; settling inside that window fails the measurement. The tone bench prints a zero-tone baseline before the tone.
+     - The lock bench runs 26 us from the start of a 10 us supply ramp, judges settling against its final window (16.5 to 22 us), and fails the measurement if the frequency settles inside that window; a kick at 22 us gives the loop gain. The accuracy, line and tone benches start settled (R33) and the tone bench prints a zero-tone baseline before the tone.
      - Rows startup and tone_baseline, and the lock bench's drift_pct figure between the first and last eight periods of its last 10 us.
    * - R7
      - The CPU budget left out runs that CI must make.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - The plates' stray capacitance, left at VDD/2 by the detect window, is connected to the integrator's inputs at every transfer. Any input common mode other than VDD/2 is pulled there within 50 to 100 us, faster than any short bench shows.
      - high
      - vcmi is VDD/2 from a matched resistor divider, so the plates and the pseudo-resistors agree, and the input pair and the transfer switches are designed for VDD/2.
-     - Row input_common_mode (lock bench, input common mode against vcmi over its last 10 us). It still misses by 61 to 84 mV at the end of the 40 us lock bench (CI run of commit 14c16c9), because nothing but the pseudo-resistors and the plates holds the inputs while they settle from power-up, so it is listed. A switched-capacitor refresh was tried and taken out again (see the failure log).
+     - Row input_common_mode (input common mode against vcmi, within 25 mV). Since R30 a continuous common-mode loop holds the inputs; the row is judged in the accuracy window, where the deck starts with the common mode settled (R35).
    * - C2
      - The start-up row compared the frequency with the same run's last 10 us, so a loop that never locked could pass.
      - high
@@ -75,13 +75,13 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - C4
      - The accuracy and tone rows are binding on extracted transistors, but the decks simulate schematics, so a layout that adds plate capacitance could ship unseen.
      - high
-     - Not built yet. The detector and integrator are not drawn. The accuracy and tone rows stay listed until their decks run with the extracted netlists.
-     - Listed in signoff/pending.
+     - The detector and integrator are drawn in Magic, pass DRC and LVS (signoff/bhisti_pd.toml, signoff/bhisti_ota.toml), and every whole-circuit deck simulates their extracted netlists; the datasheet's source column names them.
+     - Rows period_accuracy, supply_tone, ground_tone and the others of the clock configuration, whose notes name the blocks simulated from schematics.
    * - R10
      - The sequencer's toggle flip-flops raced, so the whole-circuit figures depended on the time step: missed or doubled divider steps moved the ff_hot figures and one mismatch sample by several percent.
      - high
      - Every state bit of the sequencer is a latch open in one of four 90 degree windows decoded from rising phase edges, and each loop crosses two latches whose windows never overlap. The kit cells run extracted (junctions and wiring), and the build fails if a kit cell is missing from the configuration's list. The whole-circuit benches integrate with Gear, because the trapezoidal rule still flipped a closed latch as its window closed (see the failure log).
-     - Rows bad_cycles_accuracy, bad_cycles_lock, bad_cycles_line and bad_cycles_tone (detector cycles after the supply ramp that do not hold two clk_out periods, at most 0, at tt, ss_cold and ff_hot). ``make convergence`` reruns the accuracy and tone decks at tt and ff_hot with the step limit halved (runs/convergence). The measurement's tests plant a missed and a doubled toggle.
+     - Rows bad_cycles_accuracy, bad_cycles_lock, bad_cycles_line and bad_cycles_tone (detector cycles after the supply ramp that do not hold two clk_out periods, at most 0, at tt, ss_cold and ff_hot). ``make convergence`` reruns the accuracy, lock, line and tone decks at tt, ss_cold and ff_hot with the step limit halved (runs/convergence, R29). The measurement's tests plant a missed and a doubled toggle.
    * - R11
      - The level restorers have one slow edge and a duty of about 30%, so the transfer slot is 74 ns at tt, not 94 ns, and the ph0 edge that clocks the sequencer moves with VDD.
      - high
@@ -90,7 +90,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R12
      - The integrator's input common mode drifts with a 70 us time constant and never settles in a bench, so transfer_charge was measured at a common mode that the circuit never holds.
      - high
-     - Shorted lvt dummies on the plates, clocked by xfer_b, return the transfer switches' channel charge and the rail switches' excess (31 to 37 fC a cycle before, -5 to +8 fC after on the extracted detector). A 1.8 pF capacitor a side, charged to vcmi in cm1 and shared with the input in cm2, refreshes the input common mode every ring period (3.3 us at tt). This refresh brought a new case, R20.
+     - Shorted lvt dummies on the plates, clocked by xfer_b, return the transfer switches' channel charge and the rail switches' excess (31 to 37 fC a cycle before, -5 to +8 fC after on the extracted detector). A switched refresh of the input common mode brought a new case (R20) and was replaced by a continuous common-mode loop (R30).
      - Row input_common_mode (lock bench). The transfer bench runs 14 detector cycles with the input common mode free before it measures, at tt, ss_cold, ff_hot and the ss, -40 C, 1.57 V crossing.
    * - R13
      - The first period after en transferred a stale sample from Cref into Cint.
@@ -105,7 +105,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R15
      - The loop gain a detector cycle is about 1.0 with one cycle of delay, so a polarity asymmetry passes into a cycle-to-cycle alternation of 0.15 to 0.3%.
      - medium
-     - Cint is 16.4 pF a side (nine 30 um MIM units). At 21.9 pF the loop gain was 0.24 to 0.37, too low at ss_cold (R24).
+     - Cint is 18.2 pF a side (ten 30 um MIM units, one contact each, R27). At 21.9 pF the loop gain was 0.24 to 0.37, too low at ss_cold (R24).
      - Row loop_gain (lock bench: a 0.1 pC step into the locked integrator at 26 us, and the least-squares ratio of five detector cycles' errors, loop gain 0.2 to 0.5). The measurement's tests check geometric series of known ratio in both signs. Row tone_baseline.
    * - R16
      - At ff_hot the loop locks near the bottom of its control range, where the ring swings 0.5 V and the restorers are slowest.
@@ -130,18 +130,18 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R20
      - The input refresh removes Cr times the OTA offset as differential charge every ring period, so the loop locks about 2.8 offsets off zero.
      - high
-     - Not fixed: a refresh that carries common-mode charge only.
-     - Row period_accuracy_mismatch (eight samples at tt).
+     - Fixed by R30: the switched refresh is gone and a continuous common-mode loop moves common-mode current only.
+     - Row period_accuracy_mismatch (eight samples at tt); runs/attempts/refresh_offset.md.
    * - R21
      - At a loop gain of 0.43 acquisition after a 1 us ramp takes about 7 us at tt, the refresh leaves a 0.3% tail with a 3.3 us time constant, and the loop's bandwidth falls near the 100 kHz tone.
      - medium
-     - Cint 16.4 pF and the driver of R23 and R24 raise the loop gain to 0.34 at ss_cold, and the refresh's time constant falls to 2.5 to 3 us. The accuracy and tone windows start at 8 us and the line windows 5 us after each step.
+     - The driver of R23 and R24 raises the loop gain to 0.33 at ss_cold (Cint 18.2 pF since R27). The accuracy, line and tone decks now start settled (R33): the accuracy and tone windows open 3.8 us after en, and each line window 3 us after its supply step.
      - Rows period_accuracy, tone_baseline, supply_tone, ground_tone and line_regulation at every corner (runs/attempts/loop_bandwidth.md), and the step-halving record under runs/convergence.
    * - R22
      - Magic counts metal4 over metal3 through each MIM unit as plate-to-plate capacitance, which lengthens the period and does not follow the MIM corner.
      - medium
-     - Cref is four units at reduced contact coverage (19 fF); the plates bench counts the coupling and the far-end trims balance it.
-     - Row plate_balance on the extracted detector (models configuration and signoff/bhisti_pd.toml).
+     - Superseded by R27: the balance no longer counts this coupling, which silicon does not have, and each unit carries one contact.
+     - Rows plate_balance and plate_coupling on the extracted detector.
    * - R23
      - The bias cell is a beta multiplier whose current does not follow 1/R, so the ring at control 0 ran 0.94 times 1/tref at ss_cold and 1.94 times at ff_hot. The vco and driver benches feed the driver from a stand-in that follows 1/R, and showed a spread of only 1.39.
      - high
@@ -155,13 +155,63 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R25
      - At ff_hot, under the crest of the supply tone, the latch that holds divided fell from 2.02 V to 0.08 V within one 0.3 ns step while its gate window was closed and its input steady. One detector cycle held three clk_out periods and the tone figure read 19.7%. The deck with a 0.15 ns step limit does not flip it (0.229%).
      - high
-     - Not fixed. The flip is numerical, in the keeper loop of a kit latch, and a smaller step limit for every whole-circuit run does not fit the CPU budget. Tighter charge or truncation tolerances are the next thing to try.
-     - Rows bad_cycles_tone and supply_tone, listed in signoff/pending; the step-halving record under runs/convergence.
+     - Fixed by R29: the whole-circuit decks run with reltol=1e-4, at which the latch holds.
+     - Rows bad_cycles_tone and supply_tone at the three corners; the step-halving record under runs/convergence.
    * - R26
      - The layout rule drew a changed script over the cell that an earlier run had saved in build/layout, so a smaller Cint array was extracted with the old units still in it.
      - medium
      - The rule deletes the block's saved cell before Magic runs.
      - A clean clone builds the layouts from nothing, as in CI; doc/failures.md.
+   * - R27
+     - The detector's far end was balanced against 18.35 fF of metal4-over-MIM coupling between the plates that Magic extracts and silicon does not have (the capm plate, tied to metal4, lies between the two metals), so silicon would run about 0.9% faster than the runs said; Cint carried 718 fF a side of the same term.
+     - high
+     - Every Cref and Cint unit carries one minimum via3 contact and a 0.34 um strap (layout/mim_unit.tcl), which leaves 0.13 fF a unit against 3.07 fF for the kit's PCell at its default coverage. The plate drops keep 8 um from the other plate, and the far-end trims (MTA, MTB, W=3) balance the physical plate capacitance alone. What extraction still adds between the plates is 1.47 to 1.56 fF, 0.064 to 0.089% of the period, of which the four units' contacts are about 0.5 fF (0.026%) that silicon does not have and the rest is wiring; the runs read that much long.
+     - Rows plate_balance and plate_coupling (plates bench, coupling_term_pct at most 0.1%, at tt, ss_cold and ff_hot); runs/mim_unit (one unit as the PCell and as drawn, each extracted); the loop gain read again by the lock bench (row loop_gain).
+   * - R28
+     - The ota bench read the integrator's margins in a switch state that never carries a transfer, and printed a common-mode phase of -442 degrees as a margin of -262 at the ss, 125 C crossing.
+     - medium
+     - The ota bench holds the transfer state (cm1 high, cm2 low, xfer high, benches/transfer_state.inc), takes the last falling crossing of the return ratio above the CMFB node's notch, and wraps the phase before it reads a margin. The ota_step bench steps the integrator in the same state.
+     - Rows ota_phase_margin and cmfb_phase_margin at tt, ss_cold and ff_hot; runs/ota_step.md (overshoot 0.11 / 0.13 / 0.31% against margins of 88.6 / 96.8 / 87.9 deg); runs/crossings/ota.txt at the six crossings.
+   * - R29
+     - At reltol=1e-3 and a 0.3 ns limit a closed latch flipped within one step (tone, ff_hot) and the accuracy figure moved by up to 0.04 points with the step halved, so the CI setting was not the converged one.
+     - high
+     - Every whole-circuit deck takes Gear, KLU, reltol=1e-4 and a 0.6 ns step limit from benches/harness.inc; ``make convergence`` writes a copy with the limit halved.
+     - The step-halving record under runs/convergence (accuracy, lock, line and tone at tt, ss_cold and ff_hot, each figure within 0.05 points); rows bad_cycles_accuracy, bad_cycles_lock, bad_cycles_line and bad_cycles_tone at every corner.
+   * - R30
+     - The switched input refresh removed Cr times the OTA offset as differential charge every ring period, so the loop locked about 2.8 offsets off zero.
+     - high
+     - A continuous common-mode loop: the OTA's tail is compared with a replica biased at vcmi (MRT), and class-AB mirrors drive matched sinks and sources (MKP, MKN, MQP, MQN, L=20) on the two inputs, which move common-mode current only. No switch or capacitor touches the inputs.
+     - Row period_accuracy_mismatch (eight samples at tt); runs/attempts/refresh_offset.md (the samples before and after, with mean and spread).
+   * - R31
+     - Records said more or less than the runs: the datasheet labelled every figure schematic, this table called the layout pending, the README's first line claimed the ripple hold without the clock-synchronous case, and driver_headroom's description claimed every device.
+     - medium
+     - The datasheet's source column names the netlist of each block, extracted or schematic, from the configuration; the stale rows follow the runs; the README names the clock-synchronous ripple as a listed miss; driver_headroom's description names the footer's cascode as the series switch that it is, in triode at every crossing, and prints its knee.
+     - Reading; tests/test_datasheet.py for the source column.
+   * - R32
+     - After R27's routing the B leg's far-end track ran beside xfer (2.1 fF) and the A leg's beside xfer_b (1.2 fF). Each transfer coupled a charge of fixed sign into one leg while the far ends float, and the polarity crossing turned it into a cycle-to-cycle alternation of 0.146% peak to peak at tt, which alone put tone_baseline at 0.073%.
+     - high
+     - The leg tracks lie beside tp and tn, which the crossing switches hold at the integrator inputs, and xfer and xfer_b run above the reset nets, clear of every leg track (under 0.1 fF each). The alternation fell to 0.054% peak to peak at tt.
+     - Row tone_baseline at tt, ss_cold and ff_hot; rows plate_balance and plate_coupling with the new routing.
+   * - R33
+     - The input common-mode loop follows vcmi, which sits behind a 3.6 pF filter pair on its 0.55 Mohm source (4 us at tt, longer at -40 C). From a 1 us power-up vcmi was still 150 mV low at 4 us, and the accuracy, line and tone windows that opened at 4.5 us read a loop still drifting by 0.1 to 0.5% (sample 6 of the mismatch run by 0.5 points inside its window).
+     - high
+     - The accuracy, line and tone decks hold the supply at its level from t = 0 and start from the operating point with en low, with Cint's locked charge and the CMFB node written in benches/near_lock.inc; vcmi and the common-mode loop then start where they settle. The lock bench still starts from power-up.
+     - The worst single cycle of each window (accuracy.worst_cycle_pct, line.worst_cycle_pct) and row tone_baseline; the step-halving record.
+   * - R34
+     - The CI run of the converged decks took 199 CPU minutes and 31 min 26 s on 8 cores, over the 180-minute limit of a two-core machine.
+     - high
+     - The settled starts of R33 shorten the accuracy, line and tone decks (7, 18.5 and 26.5 us) and the lock bench's kick moved to 22 us (26 us in all).
+     - runs/ci_time.md and runs/cpu_times.md.
+   * - R35
+     - The input common mode was judged in the lock bench's final window, 10 us after a 10 us power-up, where the common-mode loop, which follows vcmi behind its 4 us filter, had not settled (it read 3.4 mV at tt). A reading that depends on how far a slow mode has come says little about silicon.
+     - medium
+     - The row is judged in the accuracy window, where the deck starts with vcmi and the common-mode loop settled. Averaged over time, the inputs sit 9.7 mV above vcmi there at tt and settle to 12.0 mV by 12 us (a 14 us run of the same deck, runs/attempts/input_common_mode.md); the window reads about 2 mV short of that.
+     - Row input_common_mode (accuracy bench at tt, ss_cold and ff_hot, within 25 mV).
+   * - R36
+     - Extraction still counts the metal4 over each unit's one contact as plate-to-plate capacitance, which silicon does not have.
+     - low
+     - Kept small by R27 and stated, not balanced: 0.5 fF over the four Cref units, 0.026% of the period, by which the runs read long.
+     - The plates bench's coupling_ff and coupling_term_pct; runs/mim_unit/mim_unit.txt.
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low

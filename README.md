@@ -1,6 +1,6 @@
 # bhisti-clock
 
-bhisti-clock is a 4.0 MHz reference clock for a microcontroller, built as SKY130 hard IP. It holds its frequency while the CPU puts 100 mV of ripple on the shared supply and ground, and it needs no bandgap, no regulator and no decoupling capacitor.
+bhisti-clock is a 4.0 MHz reference clock for a microcontroller, built as SKY130 hard IP. It holds its frequency within the specification while the CPU puts 100 mV of ripple on the shared supply and ground, and it needs no bandgap, no regulator and no decoupling capacitor. The exception is ripple in step with clk_out itself, which a CPU clocked by this IP makes: it shifted the locked period by +1.28% for 100 mVpp at tt in the last run of that case (runs/crossings, commit bd31ef1, not rerun with this release), because the reset stores the rail at the same phase every cycle, and it stands as a listed miss in signoff/pending (ripple_at_clk_out).
 
 A ring VCO is frequency-locked to the zero-crossing time of a differential RC. Each detector cycle resets a capacitor Cref to -VDD and charges it toward +VDD through two res_high_po legs, so it crosses zero after 2 ln2 Rref Cref whatever the supply. A switched-capacitor integrator compares the sampled voltage with its own differential zero and steers the ring's current until the VCO period equals that time:
 
@@ -81,7 +81,9 @@ Every figure below is from the clean-clone CI run of commit 9e17d35 (`bash .ci/r
 
 The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles.
 
-How the whole-circuit runs are made: the sequencer's kit cells run extracted (junctions and wiring, written by `signoff extract`), the detector and integrator run from their extracted layouts, the benches integrate with Gear at a 0.3 ns step limit, and each whole-circuit bench counts the detector cycles after en rises that do not hold exactly two clk_out periods, and det edges that fall off the clk_out edges (rows bad_cycles_*, at most 0). The accuracy, line and tone benches raise en 0.5 us after their 1 us supply ramp; the lock bench ramps en with the supply. The lock bench ends with a 0.1 pC step into the locked integrator, whose decay gives the loop gain.
+How the whole-circuit runs are made: the sequencer's kit cells run extracted (junctions and wiring, written by `signoff extract`), the detector and integrator run from their extracted layouts, and every whole-circuit deck integrates with Gear, KLU and reltol=1e-4 at a 0.6 ns step limit (benches/harness.inc), the setting that the step-halving record under runs/convergence shows converged within 0.05 points at tt, ss_cold and ff_hot. Each whole-circuit bench counts the detector cycles after en rises that do not hold exactly two clk_out periods, and det edges that fall off the clk_out edges (rows bad_cycles_*, at most 0). The accuracy, line and tone decks hold the supply from t = 0 and start from the operating point with en low and the integrator near its lock point (benches/near_lock.inc), raise en at 0.2 us and print the worst single cycle of each window; the lock bench starts from a 10 us supply ramp with en ramped with it, and ends with a 0.1 pC step into the locked integrator, whose decay gives the loop gain.
+
+Extraction's own error: Magic still counts the metal4 over each Cref unit's one contact as plate-to-plate capacitance, about 0.5 fF over the four units, which silicon does not have, so the runs read the period about 0.026% long. The plates bench prints all that extraction adds between the plates beyond the kit's units (row plate_coupling, at most 0.1%), and the far end is balanced against the physical plate capacitance alone.
 
 Known limits of this release:
 - At ff_hot, under the crest of the supply tone, one sequencer latch flips within a single 0.3 ns step of the simulator, so one detector cycle holds three clk_out periods and the supply-tone figure reads 19.7% (rows supply_tone and bad_cycles_tone). The same deck with a 0.15 ns step limit has no bad cycle and reads 0.229% (runs/convergence). A smaller step limit for every run does not fit the CPU budget.
@@ -102,7 +104,7 @@ CI runs `.ci/run`, which installs what the build uses and calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Magic, KLayout, Netgen, Yosys and the sky130A kit under PDK_ROOT. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending with its reason, which CI prints.
 
-`make convergence` reruns the accuracy and tone decks with the step limit halved (see Results). `make crossings` runs the block benches at the corners that the specification's ranges allow beyond the locked three, the restart run, the synchronous ripple runs and the 1 ms start-up, and records what they print under runs/crossings/.
+`make convergence` reruns the accuracy, lock, line and tone decks at tt, ss_cold and ff_hot beside copies with the step limit halved, and records what they print under runs/convergence. `make crossings` runs the block benches at the corners that the specification's ranges allow beyond the locked three, the restart run, the synchronous ripple runs and the 1 ms start-up, and records what they print under runs/crossings/.
 
 ## Layout of the tree
 

@@ -32,6 +32,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Plate drops coupled by the routing.** With the one-contact units in place the extracted detector still held 4.75 fF between pp and pn beyond the units, 0.97% of the period at tt (plates bench). The metal drops from the two plates and the leg tracks of the A and B halves ran side by side in the bus. The drops now keep 8 um from the other plate and the leg tracks are apart, which brings the coupling to 0.074% at tt, 0.064% at ss_cold and 0.086% at ff_hot (row plate_coupling, at most 0.1%).
 
+**Leg tracks beside xfer.** With the plate drops moved for the coupling above, the bus ran the B leg's far-end track beside xfer (2.1 fF) and the A leg's beside xfer_b (1.2 fF). The far ends float from the end of detect to the end of transfer, so each transfer coupled a charge of fixed sign into one leg, and the polarity crossing turned it into a cycle-to-cycle alternation of the locked frequency, 0.146% peak to peak at tt, which alone put the zero-tone baseline at 0.073% against its 0.05%. Runs with the earlier detector layout and the new integrator (0.03% peak to peak) and with the new detector and the earlier integrator (0.16%) placed it in the detector. The leg tracks now lie beside tp and tn, which the crossing switches hold at the integrator inputs, and xfer and xfer_b run above the reset nets; the alternation is 0.054% peak to peak at tt.
+
 **Transfer switches at threshold.** Body effect at VDD/2 brought 4 um lvt transfer switches to threshold at ss, -40 C, and only 64% of the charge moved. They are now 16 um wide (90%).
 
 ## Ring driver and VCO (bhisti_driver, bhisti_vco)
@@ -87,6 +89,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **CI over its CPU budget.** With the detector and integrator extracted, a simulated microsecond of the whole circuit costs about twice what it did on schematics, and the lower loop gain lengthened the benches, so the signoff run summed 294 minutes of ngspice analysis against a budget of 180. The lock, accuracy and line runs were then shortened to 30, 12 and 32 us (450 simulated microseconds in all, from 529), and the clean-clone CI run of commit 9e17d35 took 174.5 CPU minutes and 26 min 6 s. The same run with two more simulations beside it took 211.3, because its Newton iterations cost up to twice as much, so the margin is thin. A longer step limit moves the accuracy figure by 0.2 points, so it is not a way to buy more.
 
 **A sequencer latch flipped within one step.** In the tone run at ff_hot the latch that holds divided fell from 2.02 V to 0.08 V within one 0.3 ns step at 13.547 us, with its gate window closed and its input steady, while ph0, ph4 and the detect window switched at the same instant. det missed a toggle, one detector cycle held three clk_out periods, and the loop took a sample of the wrong length (19.7% peak). With a 0.15 ns step limit the same deck has no bad cycle. A smaller step limit for every whole-circuit run did not fit the CPU budget; a relative tolerance of 1e-4 at the same limit held the latch (0.238%) for 1.5 times the CPU. The whole-circuit decks now run with Gear, KLU, reltol=1e-4 and a 0.6 ns step limit, set once in benches/harness.inc, which agrees with the 0.3 ns limit within 0.05 points (runs/convergence), and the accuracy, line and tone decks start the integrator near its lock point from values written in benches/near_lock.inc to pay for it.
+
+**Windows that opened before vcmi had settled.** vcmi sits behind a 3.6 pF filter pair on its 0.55 Mohm source, 4 us at tt and longer at -40 C, and the input common-mode loop follows it. With a 1 us power-up vcmi was still 150 mV low at 4 us, so accuracy, line and tone windows opening at 4.5 us read a loop still drifting: 0.25 points inside the tt accuracy window, 0.5 points in mismatch sample 6, and a zero-tone baseline of 0.134% at tt. These decks now hold the supply from t = 0 and start from the operating point with en low, with the integrator's locked charge and the CMFB node written in benches/near_lock.inc, so vcmi and the common-mode loop start where they settle.
+
+**Input common mode judged before it settled.** The lock bench read the input common mode in its final window, 10 us after a 10 us power-up, where the common-mode loop was still following vcmi up its 4 us filter. The row is now judged in the accuracy window, which starts settled: 9.7 mV at tt, settling to 12.0 mV by 12 us. A first reading of the traces averaged the saved points rather than time; the simulator saves many more points around each transfer, where the inputs jump, and that average read about 29 mV. Time averages are the ones recorded.
 
 ## Benches
 
