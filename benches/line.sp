@@ -1,6 +1,7 @@
 * bhisti_clock line: supply stepped through 1.62, 1.80 and 1.98 V
 
 .include harness.inc
+.param supply_start = 1.62
 .include near_lock.inc
 
 * 1.62 V from the start (see near_lock.inc), then 0.5 us steps to 1.80 and 1.98 V; each level is

@@ -1,6 +1,7 @@
 * bhisti_clock tone: 100 mVpp, 100 kHz on VDD and then on ground
 
 .include harness.inc
+.param supply_start = {vdd}
 .include near_lock.inc
 
 * the supply at its level from the start (see near_lock.inc), en at 0.2 us, a zero-tone baseline
