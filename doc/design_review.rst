@@ -135,7 +135,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R21
      - At a loop gain of 0.43 acquisition after a 1 us ramp takes about 7 us at tt, the refresh leaves a 0.3% tail with a 3.3 us time constant, and the loop's bandwidth falls near the 100 kHz tone.
      - medium
-     - The driver of R23 and R24 raises the loop gain to 0.33 at ss_cold (Cint 18.2 pF since R27). The accuracy, line and tone decks now start settled (R33): the accuracy and tone windows open 3.8 us after en, and each line window 3 us after its supply step.
+     - The driver of R23 and R24 raises the loop gain to 0.33 at ss_cold (Cint 18.2 pF since R27). The accuracy, line and tone decks now start settled (R33): the accuracy window opens 6.3 us after en, the tone's baseline 3.8 us after en, and each line window 3 us after its supply step.
      - Rows period_accuracy, tone_baseline, supply_tone, ground_tone and line_regulation at every corner (runs/attempts/loop_bandwidth.md), and the step-halving record under runs/convergence.
    * - R22
      - Magic counts metal4 over metal3 through each MIM unit as plate-to-plate capacitance, which lengthens the period and does not follow the MIM corner.
@@ -195,7 +195,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R33
      - The input common-mode loop follows vcmi, which sits behind a 3.6 pF filter pair on its 0.55 Mohm source (4 us at tt, longer at -40 C). From a 1 us power-up vcmi was still 150 mV low at 4 us, and the accuracy, line and tone windows that opened at 4.5 us read a loop still drifting by 0.1 to 0.5% (sample 6 of the mismatch run by 0.5 points inside its window).
      - high
-     - The accuracy, line and tone decks hold the supply at its level from t = 0 and start from the operating point with en low, with Cint's locked charge and the CMFB node written in benches/near_lock.inc; vcmi and the common-mode loop then start where they settle. The lock bench still starts from power-up.
+     - The accuracy, line and tone decks hold the supply at its level from t = 0 and start from the operating point with en low, with Cint's locked charge, the CMFB node and the integrator inputs written in benches/near_lock.inc; vcmi and the common-mode loop then start where they settle. The inputs are held at half the supply in the operating point, because a mismatch sample's sinks and sources, left against the pseudo-resistors, put them 0.4 V apart and started Cint far from lock (samples 6 and 7 read +1.39% and -1.36% in a 4 to 7 us window). The accuracy window is 6.5 to 9.5 us. The lock bench still starts from power-up.
      - The worst single cycle of each window (accuracy.worst_cycle_pct, line.worst_cycle_pct) and row tone_baseline; the step-halving record.
    * - R34
      - The CI run of the converged decks took 199 CPU minutes and 31 min 26 s on 8 cores, over the 180-minute limit of a two-core machine.

@@ -92,6 +92,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Windows that opened before vcmi had settled.** vcmi sits behind a 3.6 pF filter pair on its 0.55 Mohm source, 4 us at tt and longer at -40 C, and the input common-mode loop follows it. With a 1 us power-up vcmi was still 150 mV low at 4 us, so accuracy, line and tone windows opening at 4.5 us read a loop still drifting: 0.25 points inside the tt accuracy window, 0.5 points in mismatch sample 6, and a zero-tone baseline of 0.134% at tt. These decks now hold the supply from t = 0 and start from the operating point with en low, with the integrator's locked charge and the CMFB node written in benches/near_lock.inc, so vcmi and the common-mode loop start where they settle.
 
+**Mismatch samples started far from lock.** In the first settled-start decks the integrator inputs were left free in the operating point. In a mismatch sample the common-mode sinks and sources do not match, and against the pseudo-resistors they set the inputs wherever their difference takes them: 0.42 V apart and 178 mV low in sample 6. When the operating point was released the integrator pulled its inputs together through Cint and moved the control by 0.44 V, so samples 6 and 7 started 148% and 51% off and read +1.39% and -1.36% in a 4 to 7 us window (CI run of commit 937c497). The operating point now holds the inputs at half the supply, where vcmi sits, and the accuracy window is 6.5 to 9.5 us, since a sample still starts up to 15% off.
+
 **Input common mode judged before it settled.** The lock bench read the input common mode in its final window, 10 us after a 10 us power-up, where the common-mode loop was still following vcmi up its 4 us filter. The row is now judged in the accuracy window, which starts settled: 9.7 mV at tt, settling to 12.0 mV by 12 us. A first reading of the traces averaged the saved points rather than time; the simulator saves many more points around each transfer, where the inputs jump, and that average read about 29 mV. Time averages are the ones recorded.
 
 ## Benches
