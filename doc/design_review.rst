@@ -115,7 +115,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R17
      - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
      - high
-     - The whole-circuit runs are 12 us (accuracy), 30 us (lock, with a final window of 6 us), 32 us (line) and 32 us (tone). A longer step limit does not help: at tt the accuracy figure moved from -0.295% at 0.3 ns to -0.081% at 0.6 ns and +0.024% at 1 ns. The CI run of commit 9e17d35 took 174.5 CPU minutes and 26 min 6 s, within the budget by a thin margin; the run of 8bd3951, with two more simulations beside it for 12 minutes, took 211.3.
+     - The whole-circuit runs start settled (R33) and are 9.5 us (accuracy), 26 us (lock, from a 10 us ramp), 18.5 us (line) and 26.5 us (tone), at the converged setting of R29. The clean-clone CI run of commit 921d76c took 179.1 CPU minutes and 26 min 19 s on 8 cores, within the 180-minute limit by under a minute (R34).
      - runs/ci_time.md and runs/cpu_times.md.
    * - R18
      - CPU ripple in step with clk_out shifts the locked frequency, because the reset stores the rail at the same phase every cycle (the same case as C3).
@@ -200,12 +200,12 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R34
      - The CI run of the converged decks took 199 CPU minutes and 31 min 26 s on 8 cores, over the 180-minute limit of a two-core machine.
      - high
-     - The settled starts of R33 shorten the accuracy, line and tone decks (7, 18.5 and 26.5 us) and the lock bench's kick moved to 22 us (26 us in all).
-     - runs/ci_time.md and runs/cpu_times.md.
+     - The settled starts of R33 shorten the line and tone decks (18.5 and 26.5 us) and the lock bench's kick moved to 22 us (26 us in all); the accuracy deck is 9.5 us so that mismatch samples settle. The run of commit 921d76c took 179.1 CPU minutes and 26 min 19 s: within the 180-minute limit, over the 150 CPU minutes and 25 minutes that would leave room for the model's bench (listed as ci_budget).
+     - runs/ci_time.md, runs/cpu_times.md and runs/attempts/ci_budget.md (three attempts).
    * - R35
      - The input common mode was judged in the lock bench's final window, 10 us after a 10 us power-up, where the common-mode loop, which follows vcmi behind its 4 us filter, had not settled (it read 3.4 mV at tt). A reading that depends on how far a slow mode has come says little about silicon.
      - medium
-     - The row is judged in the accuracy window, where the deck starts with vcmi and the common-mode loop settled. Averaged over time, the inputs sit 9.7 mV above vcmi there at tt and settle to 12.0 mV by 12 us (a 14 us run of the same deck, runs/attempts/input_common_mode.md); the window reads about 2 mV short of that.
+     - The row is judged in the accuracy window, where the deck starts with vcmi and the common-mode loop settled. Averaged over time, the inputs sit 10.9 / 11.8 / 10.8 mV above vcmi in the 6.5 to 9.5 us window at tt / ss_cold / ff_hot (CI run of commit 921d76c), against 12.0 mV settled at tt (a 14 us run, runs/attempts/input_common_mode.md), and -10.8 to +16.8 mV in the eight mismatch samples, which the row does not judge.
      - Row input_common_mode (accuracy bench at tt, ss_cold and ff_hot, within 25 mV).
    * - R36
      - Extraction still counts the metal4 over each unit's one contact as plate-to-plate capacitance, which silicon does not have.

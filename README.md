@@ -40,21 +40,21 @@ en high runs the clock. en low holds the sequencer in reset with every detector 
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 9e17d35 (`bash .ci/run` with an empty HOME, 2026-12-24, ending SIGNOFF OPEN; the run of 8bd3951, with the same design files, gave identical figures), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model is not built. Misses are in bold and stand in signoff/pending with their reasons. The step-halving record under runs/convergence shows the accuracy figures at tt and ff_hot and the tone figures at tt converged, and the supply tone at ff_hot not (see below); ss_cold was not run with the step halved.
+Every figure below is from the clean-clone CI run of commit 921d76c (`bash .ci/run` with an empty HOME, 2026-12-24, ending SIGNOFF OPEN for bhisti_clock and SIGNOFF PASS for bhisti_pd and bhisti_ota), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model, the logic bench and the flow are not built. Misses are in bold and stand in signoff/pending with their reasons; the stretch rows are aims beyond the specification's binding rows. The step-halving record under runs/convergence shows every whole-circuit percentage figure within 0.05 points at tt, ss_cold and ff_hot, with no bad detector cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| frequency_typical | 3.96 min, 4.04 max | 4.011 |  |  | MHz |
-| period_accuracy | -1 min, 1 max | -0.2781 | -0.1712 | -0.1917 | % |
-| period_accuracy_mismatch | -1 min, 1 max | -0.6424 to 0.09026 |  |  | % |
-| line_regulation | -0.5 min, 0.5 max | -0.01855 | -0.1167 | -0.03633 | % |
-| supply_tone | 1 max | 0.3566 | 0.4875 | **19.68** | % |
-| ground_tone | 1 max | 0.3178 | 0.5737 | 0.2415 | % |
-| power | 150 max | 127.3 |  |  | uW |
-| startup | 50 max | 0.8266 | 0.3751 | 0.1164 | us |
+| frequency_typical | 3.96 min, 4.04 max | 4.006 |  |  | MHz |
+| period_accuracy | -1 min, 1 max | -0.1499 | -0.02761 | -0.1309 | % |
+| period_accuracy_mismatch | -1 min, 1 max | -0.3088 to 0.01121 |  |  | % |
+| line_regulation | -0.5 min, 0.5 max | -0.01906 | -0.08144 | -0.02796 | % |
+| supply_tone | 1 max | 0.378 | 0.6178 | 0.2799 | % |
+| ground_tone | 1 max | 0.3794 | 0.5092 | 0.2618 | % |
+| power | 150 max | 141.1 |  |  | uW |
+| startup | 50 max | 1.282 | 0.392 | 0.121 | us |
 | reference_startup | 95 min, 105 max | 100 / 100 | 99.99 / 100 | 100 / 100 | % |
-| ota_phase_margin | 55 min | 89.71 | 101.5 | 88.77 | deg |
-| cmfb_phase_margin | 45 min | 94.76 | 105.7 | 93.39 | deg |
+| ota_phase_margin | 55 min | 88.62 | 96.78 | 87.92 | deg |
+| cmfb_phase_margin | 45 min | 95.48 | 98.96 | 94.48 | deg |
 | model_agreement | -0.3 min, 0.3 max | not built | not built | not built | % |
 | sequencer_bench | 0 max | not built | not built | not built |  |
 | sequencer_reset | 0 max | not built | not built | not built |  |
@@ -62,22 +62,23 @@ Every figure below is from the clean-clone CI run of commit 9e17d35 (`bash .ci/r
 | setup_slack | 0 min | not built | not built | not built | ns |
 | hold_slack | 0 min | not built | not built | not built | ns |
 | jitter (stretch) | 0.1 max | **0.2796** | **0.232** | **0.2387** | % |
-| temperature (stretch) | 1 max | **5.691** |  |  | % |
-| lock_reaches_reference | -1 min, 1 max | -0.2696 | -0.2331 | -0.1809 | % |
-| tone_baseline | -0.05 min, 0.05 max | 0.03125 | 0.03778 | 0.01355 | % |
-| plate_balance | -0.2 min, 0.2 max | 0.01112 | -0.09572 | 0.1357 | % |
-| transfer_charge | 75 min | 90.99 | 94.83 | 82.33 | % |
+| temperature (stretch) | 1 max | **5.694** |  |  | % |
+| lock_reaches_reference | -1 min, 1 max | -0.1482 | -0.002407 | -0.1272 | % |
+| tone_baseline | -0.05 min, 0.05 max | 0.0374 | -0.03549 | -0.02899 | % |
+| plate_balance | -0.2 min, 0.2 max | 0.03863 | 0.0002437 | 0.06811 | % |
+| plate_coupling | 0.1 max | 0.0769 | 0.06647 | 0.08921 | % |
+| transfer_charge | 75 min | 91.03 | 94.07 | 82.47 | % |
 | driver_headroom | 50 min | 110.4 | 72.47 | 70.2 | mV |
 | vco_latched_start | 1 min | 1 | 1 | 1 |  |
 | vco_ramp_start | 1 min | 1 | 1 | 1 |  |
 | vco_duty | 45 min, 55 max | 49.26 | 47.73 | 49.73 | % |
-| input_common_mode | -25 min, 25 max | -15.86 | -11.03 | -18.96 | mV |
-| loop_gain | 0.2 min, 0.5 max | 0.4679 | 0.3443 | 0.4085 |  |
-| locked_control | -0.375 min, 0.375 max | -0.1314 | 0.007567 | -0.04734 | V |
+| input_common_mode | -25 min, 25 max | 10.85 | 11.85 | 10.84 | mV |
+| loop_gain | 0.2 min, 0.5 max | 0.4474 | 0.3138 | 0.3901 |  |
+| locked_control | -0.375 min, 0.375 max | -0.131 | 0.007019 | -0.04634 | V |
 | bad_cycles_accuracy | 0 max | 0 | 0 | 0 |  |
 | bad_cycles_lock | 0 max | 0 | 0 | 0 |  |
 | bad_cycles_line | 0 max | 0 | 0 | 0 |  |
-| bad_cycles_tone | 0 max | 0 | 0 | **1** |  |
+| bad_cycles_tone | 0 max | 0 | 0 | 0 |  |
 
 The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles.
 
@@ -86,10 +87,10 @@ How the whole-circuit runs are made: the sequencer's kit cells run extracted (ju
 Extraction's own error: Magic still counts the metal4 over each Cref unit's one contact as plate-to-plate capacitance, about 0.5 fF over the four units, which silicon does not have, so the runs read the period about 0.026% long. The plates bench prints all that extraction adds between the plates beyond the kit's units (row plate_coupling, at most 0.1%), and the far end is balanced against the physical plate capacitance alone.
 
 Known limits of this release:
-- At ff_hot, under the crest of the supply tone, one sequencer latch flips within a single 0.3 ns step of the simulator, so one detector cycle holds three clk_out periods and the supply-tone figure reads 19.7% (rows supply_tone and bad_cycles_tone). The same deck with a 0.15 ns step limit has no bad cycle and reads 0.229% (runs/convergence). A smaller step limit for every run does not fit the CPU budget.
-- The whole CI run took 26 min 6 s and 174.5 CPU minutes on this 8-core machine (runs/ci_time.md), within the 180-minute budget by a thin margin: a run with two more simulations beside it took 211.3.
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
-- The frequency follows the resistor's temperature coefficient (stretch row temperature), and the period jitter estimate is 0.23 to 0.28% (stretch row jitter), dominated by the driver's header current noise.
+- The whole CI run took 26 min 19 s and 179.1 CPU minutes on this 8-core machine (runs/ci_time.md): within the 180-minute limit by under a minute, and over the 150 minutes that would leave room for the model's bench (ci_budget in signoff/pending).
+- The locked frequency alternates from one detector cycle to the next by about 0.05% of the period peak to peak at tt, from what remains of the polarity asymmetry (tone_baseline reads 0.037% against its 0.05%).
+- The frequency follows the resistor's temperature coefficient (stretch row temperature, 5.7% over -40 to 125 C), and the period jitter estimate is 0.23 to 0.28% (stretch row jitter), dominated by the driver's header current noise.
 
 ## Using it
 

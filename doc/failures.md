@@ -94,7 +94,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Mismatch samples started far from lock.** In the first settled-start decks the integrator inputs were left free in the operating point. In a mismatch sample the common-mode sinks and sources do not match, and against the pseudo-resistors they set the inputs wherever their difference takes them: 0.42 V apart and 178 mV low in sample 6. When the operating point was released the integrator pulled its inputs together through Cint and moved the control by 0.44 V, so samples 6 and 7 started 148% and 51% off and read +1.39% and -1.36% in a 4 to 7 us window (CI run of commit 937c497). The operating point now holds the inputs at half the supply, where vcmi sits, and the accuracy window is 6.5 to 9.5 us, since a sample still starts up to 15% off.
 
-**Input common mode judged before it settled.** The lock bench read the input common mode in its final window, 10 us after a 10 us power-up, where the common-mode loop was still following vcmi up its 4 us filter. The row is now judged in the accuracy window, which starts settled: 9.7 mV at tt, settling to 12.0 mV by 12 us. A first reading of the traces averaged the saved points rather than time; the simulator saves many more points around each transfer, where the inputs jump, and that average read about 29 mV. Time averages are the ones recorded.
+**Input common mode judged before it settled.** The lock bench read the input common mode in its final window, 10 us after a 10 us power-up, where the common-mode loop was still following vcmi up its 4 us filter. The row is now judged in the accuracy window, which starts settled: 10.9 mV at tt in its 6.5 to 9.5 us window, against 12.0 mV settled. A first reading of the traces averaged the saved points rather than time; the simulator saves many more points around each transfer, where the inputs jump, and that average read about 29 mV. Time averages are the ones recorded.
 
 ## Benches
 

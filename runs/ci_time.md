@@ -17,3 +17,17 @@ Against commit 7600fb0 the whole-circuit runs simulate 15% less time (lock 30 us
 ## Commit 9e17d35
 
 `bash .ci/run` on commit 9e17d35, whose design files are those of 8bd3951, ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 26 min 6 s and exited 0, with the same verdicts and the same figures as the run of 8bd3951 (values.csv identical). Its processes used 10437 s of user and 34 s of system CPU time, 174.5 CPU minutes in all, within the budget of 180 and the 30-minute aim. The margin is thin: the run of 8bd3951, with two more ngspice runs beside it for 12 minutes, took 211.3. On two cores, 174.5 CPU minutes make about 88 minutes of wall time at best, within CI's 120-minute stop.
+
+## Commit 23fdd67
+
+`bash .ci/run` on commit 23fdd67 (whole-circuit decks at reltol=1e-4 and a 0.6 ns limit, accuracy, line and tone windows after a 1 us power-up) ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running. It took 31 min 26 s and exited 2 (SIGNOFF FAIL: tone_baseline 0.134% at tt). Its processes used 11920 s of user and 42 s of system CPU time, 199.4 CPU minutes, over the 180-minute limit.
+
+## Commit 937c497
+
+The same on commit 937c497 (settled starts, accuracy 7 us, lock 26 us): 22 min 6 s, 8815 s user and 29 s system, 147.4 CPU minutes, exit 2 (SIGNOFF FAIL: period_accuracy_mismatch, samples 6 and 7 at +1.39% and -1.36%, whose windows had not settled; doc/failures.md).
+
+## Commit 921d76c
+
+`bash .ci/run` on commit 921d76c ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 26 min 19 s and exited 0: SIGNOFF OPEN for bhisti_clock (27 of 33 spec items passed; the six open are the rows of the model, the logic bench and the flow, which are not built), SIGNOFF PASS for bhisti_ota and bhisti_pd. Its processes used 10716 s of user and 30 s of system CPU time, 179.1 CPU minutes in all.
+
+That is within the project's limit of 180 CPU minutes by under one minute, and over the 150 CPU minutes and 25 minutes on 8 cores that this release aimed at to leave room for the model's bench; runs/attempts/ci_budget.md holds the attempts. On two cores 179.1 CPU minutes make about 90 minutes of wall time at best, within CI's 120-minute stop. runs/cpu_times.md gives ngspice's own analysis time for each bench of this run, 189.8 minutes in all; the temperature sweep ran its three decks side by side there, beside the other benches, so its figure (17.6 minutes) carries more contention than the rest.
