@@ -31,3 +31,7 @@ The same on commit 937c497 (settled starts, accuracy 7 us, lock 26 us): 22 min 6
 `bash .ci/run` on commit 921d76c ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 26 min 19 s and exited 0: SIGNOFF OPEN for bhisti_clock (27 of 33 spec items passed; the six open are the rows of the model, the logic bench and the flow, which are not built), SIGNOFF PASS for bhisti_ota and bhisti_pd. Its processes used 10716 s of user and 30 s of system CPU time, 179.1 CPU minutes in all.
 
 That is within the project's limit of 180 CPU minutes by under one minute, and over the 150 CPU minutes and 25 minutes on 8 cores that this release aimed at to leave room for the model's bench; runs/attempts/ci_budget.md holds the attempts. On two cores 179.1 CPU minutes make about 90 minutes of wall time at best, within CI's 120-minute stop. runs/cpu_times.md gives ngspice's own analysis time for each bench of this run, 189.8 minutes in all; the temperature sweep ran its three decks side by side there, beside the other benches, so its figure (17.6 minutes) carries more contention than the rest.
+
+## Commit 5b35001
+
+`bash .ci/run` on commit 5b35001, whose design files, decks and configurations are those of 921d76c (later commits changed records, signoff/pending and one description), ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 27 min 16 s and exited 0 with the same verdicts and the same figures (doc/datasheet.md regenerated from it is identical). Its processes used 11375 s of user and 34 s of system CPU time, 190.2 CPU minutes, over the 180-minute limit; ngspice's own analysis time summed to 202.2 minutes, against 189.8 in the run of 921d76c. The accuracy runs took most of the difference (the eight samples 49.8 minutes against 40.0), with the same decks and the same number of time points, so the cost of a time point varies by up to a quarter between two quiet runs, as it did between the runs of 8bd3951 and 9e17d35. runs/cpu_times_5b35001.md gives each bench's time in this run. Two runs of the same design thus land at 179.1 and 190.2 CPU minutes: the limit of 180 is not met with any margin.
