@@ -9,9 +9,9 @@
 * starts with the differential charge that it holds at lock, and the CMFB's switched capacitors,
 * which set no DC level of their own, start at their locked charge. Left free, the inputs of a
 * mismatch sample would take whatever the sinks' and sources' mismatch sets against the
-* pseudo-resistors (0.4 V apart in one sample), and Cint would start far from lock. The values are the locked ctlp - ctln, output common mode and CMFB
-* node of the corners' last whole runs at the nominal supply (tt 1.80 V, ss_cold 1.62 V, ff_hot
-* 1.98 V), written here by hand. A sample, temperature or supply that locks elsewhere settles from
+* pseudo-resistors (0.4 V apart in one sample), and Cint would start far from lock. The values
+* are the locked ctlp - ctln, output common mode and CMFB node of the corners' last whole runs at
+* the nominal supply (tt 1.80 V, ss_cold 1.62 V, ff_hot 1.98 V), written here by hand. A sample, temperature or supply that locks elsewhere settles from
 * them, and the worst single cycle of each window shows how far it has come.
 .param control_start = {vdd < 1.71 ? 0.008 : (vdd < 1.89 ? -0.131 : -0.047)}
 .param output_cm_start = {vdd < 1.71 ? 0.906 : (vdd < 1.89 ? 0.924 : 0.942)}
