@@ -88,7 +88,7 @@ Extraction's own error: Magic still counts the metal4 over each Cref unit's one 
 
 Known limits of this release:
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
-- Two whole CI runs of the same decks took 179.1 and 190.2 CPU minutes (26 min 19 s and 27 min 16 s) on this 8-core machine (runs/ci_time.md): the 180-minute limit is not held with any margin, and the 150 minutes that would leave room for the model's bench are missed (ci_budget in signoff/pending).
+- Three whole CI runs of the same decks took 179.1, 190.2 and 216.4 CPU minutes (26 min 19 s to 31 min 0 s) on this 8-core machine (runs/ci_time.md): the 180-minute limit is not met, and the 150 minutes that would leave room for the model's bench are missed (ci_budget in signoff/pending).
 - The locked frequency alternates from one detector cycle to the next by about 0.05% of the period peak to peak at tt, from what remains of the polarity asymmetry (tone_baseline reads 0.037% against its 0.05%).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature, 5.7% over -40 to 125 C), and the period jitter estimate is 0.23 to 0.28% (stretch row jitter), dominated by the driver's header current noise.
 

@@ -35,3 +35,7 @@ That is within the project's limit of 180 CPU minutes by under one minute, and o
 ## Commit 5b35001
 
 `bash .ci/run` on commit 5b35001, whose design files, decks and configurations are those of 921d76c (later commits changed records, signoff/pending and one description), ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 27 min 16 s and exited 0 with the same verdicts and the same figures (doc/datasheet.md regenerated from it is identical). Its processes used 11375 s of user and 34 s of system CPU time, 190.2 CPU minutes, over the 180-minute limit; ngspice's own analysis time summed to 202.2 minutes, against 189.8 in the run of 921d76c. The accuracy runs took most of the difference (the eight samples 49.8 minutes against 40.0), with the same decks and the same number of time points, so the cost of a time point varies by up to a quarter between two quiet runs, as it did between the runs of 8bd3951 and 9e17d35. runs/cpu_times_5b35001.md gives each bench's time in this run. Two runs of the same design thus land at 179.1 and 190.2 CPU minutes: the limit of 180 is not met with any margin.
+
+## Commit 35a659e
+
+`bash .ci/run` on commit 35a659e, whose decks and design files are those of 921d76c (later commits changed records, comments and descriptions only), ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 31 min 0 s and exited 0 with the same verdicts (bhisti_clock SIGNOFF OPEN with only the rows not built, bhisti_ota and bhisti_pd SIGNOFF PASS). Its processes used 12947 s of user and 37 s of system CPU time, 216.4 CPU minutes. Three quiet runs of the same decks have now taken 179.1, 190.2 and 216.4 CPU minutes, so the 180-minute limit is not met.
