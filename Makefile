@@ -72,11 +72,14 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; the verdict is the last line of each
+# every configuration, whole; the verdict is the last line of each. Six whole-circuit ngspice
+# runs at once give this 8-core machine its most simulated time a second, and eight cost each
+# run about twice the CPU time of one alone (runs/ci_scaling.md).
+SIGNOFF_CORES ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 signoff: all
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  echo "== signoff run -j $(SIGNOFF_CORES) $$config"; \
+	  signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
 test: clean
