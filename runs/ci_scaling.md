@@ -16,4 +16,4 @@ An earlier run of the same steps by hand, 40 minutes before, read 51.9, 46.7, 57
 
 A copy run alone costs about 20 CPU seconds a simulated microsecond. With eight at once each costs 1.7 to 2 times that, and with six 1.5 to 1.6 times. Where the extra cost goes is not known: the machine is a virtual one whose cores may share the host's, and the two runs disagree on whether eight or six gives more simulated time a second. The CPU minutes of a whole CI run therefore depend on how many runs share the machine, and a two-core machine spends about 19 CPU seconds a simulated microsecond.
 
-`make signoff` runs signoff with `-j 6` on a machine with six cores or more (the number of cores where fewer), which keeps the CPU time of each run near the lower figure at about the same throughput.
+`make signoff` runs signoff with `-j 6` on a machine with six cores or more (the number of cores where fewer), which lowers the CPU time of each run. The two measurements put its simulated time a second 22% below and 4% above that of eight, so the wall time of CI may grow; runs/ci_time.md records what it did.
