@@ -115,7 +115,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R17
      - CI did not fit a two-core machine: about 290 CPU minutes against CI's 120-minute stop.
      - high
-     - The whole-circuit runs start settled (R33) and are 9.5 us (accuracy), 26 us (lock, from a 10 us ramp), 18.5 us (line) and 26.5 us (tone), at the converged setting of R29. Two clean-clone CI runs of these decks took 179.1 and 190.2 CPU minutes (commits 921d76c and 5b35001), so the 180-minute limit is not held with any margin (R34, listed as ci_budget).
+     - The whole-circuit runs start settled (R33) and are 9.5 us (accuracy), 26 us (lock, from a 10 us ramp), 18.5 us (line) and 26.5 us (tone), at the converged setting of R29. Clean-clone CI runs of these decks took 179.1 to 216.4 CPU minutes at eight runs at once and 165.1 at six (commit d5df8dc), within the 180-minute limit (R34, listed as ci_budget).
      - runs/ci_time.md and runs/cpu_times.md.
    * - R18
      - CPU ripple in step with clk_out shifts the locked frequency, because the reset stores the rail at the same phase every cycle (the same case as C3).
@@ -200,8 +200,8 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R34
      - The CI run of the converged decks took 199 CPU minutes and 31 min 26 s on 8 cores, over the 180-minute limit of a two-core machine.
      - high
-     - The settled starts of R33 shorten the line and tone decks (18.5 and 26.5 us) and the lock bench's kick moved to 22 us (26 us in all); the accuracy deck is 9.5 us so that mismatch samples settle. Two runs of the same decks took 179.1 and 190.2 CPU minutes and 26 min 19 s and 27 min 16 s: over the 150 CPU minutes and 25 minutes that would leave room for the model's bench, and over 180 in the second run. Not fixed; listed as ci_budget.
-     - runs/ci_time.md, runs/cpu_times.md and runs/attempts/ci_budget.md (three attempts).
+     - The settled starts of R33 shorten the line and tone decks (18.5 and 26.5 us) and the lock bench's kick moved to 22 us (26 us in all); the accuracy deck is 9.5 us so that mismatch samples settle. Runs of the same decks took 179.1 to 216.4 CPU minutes at eight runs at once; signoff now runs six at once, and the run of commit d5df8dc took 165.1 CPU minutes and 28 min 59 s. The 150 CPU minutes and 25 minutes that would leave room for the model's bench are out of reach with these runs, since their 346 simulated microseconds cost at least about 167 CPU minutes. Listed as ci_budget.
+     - runs/ci_time.md, runs/cpu_times.md, runs/ci_scaling.md and runs/attempts/ci_budget.md (four attempts).
    * - R35
      - The input common mode was judged in the lock bench's final window, 10 us after a 10 us power-up, where the common-mode loop, which follows vcmi behind its 4 us filter, had not settled (it read 3.4 mV at tt). A reading that depends on how far a slow mode has come says little about silicon.
      - medium

@@ -27,8 +27,9 @@ for count in 1 2 4 6 8; do
     (cd "$work/copy_$copy" && ngspice -b run.sp > run.log 2>&1) &
   done
   wait
-  seconds=$(grep -h 'Total analysis time' $(seq -f "$work/copy_%g/run.log" 1 "$count") | awk '{ sum += $NF } END { if (NR) printf "%.1f", sum / NR }')
-  runs=$(grep -l 'Total analysis time' $(seq -f "$work/copy_%g/run.log" 1 "$count") | wc -l)
-  [ "$runs" -eq "$count" ] || { echo "only $runs of $count runs finished"; exit 1; }
+  logs=$(seq -f "$work/copy_%g/run.log" 1 "$count")
+  runs=$(cat $logs | grep -c '^Total analysis time (seconds) = [0-9.]*$' || true)
+  [ "$runs" -eq "$count" ] || { echo "only $runs of $count runs printed their analysis time"; exit 1; }
+  seconds=$(cat $logs | awk '/^Total analysis time/ { sum += $NF; runs++ } END { printf "%.1f", sum / runs }')
   echo "| $count | $seconds | $(awk -v n="$count" -v s="$seconds" -v l="$length" 'BEGIN { printf "%.3f", n * l / s }') |"
 done

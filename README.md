@@ -88,7 +88,7 @@ Extraction's own error: Magic still counts the metal4 over each Cref unit's one 
 
 Known limits of this release:
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
-- Three whole CI runs of the same decks took 179.1, 190.2 and 216.4 CPU minutes (26 min 19 s to 31 min 0 s) on this 8-core machine (runs/ci_time.md): the 180-minute limit is not met, and the 150 minutes that would leave room for the model's bench are missed (ci_budget in signoff/pending).
+- The last CI run took 165.1 CPU minutes and 28 min 59 s on this 8-core machine with signoff at six runs at once (commit d5df8dc, runs/ci_time.md), within the 180-minute limit. Runs of the same decks at eight at once took 179.1 to 216.4 CPU minutes. The 150 CPU minutes and 25 minutes that would leave room for the model's bench are out of reach with these runs (ci_budget in signoff/pending, runs/attempts/ci_budget.md).
 - The locked frequency alternates from one detector cycle to the next by about 0.05% of the period peak to peak at tt, from what remains of the polarity asymmetry (tone_baseline reads 0.037% against its 0.05%).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature, 5.7% over -40 to 125 C), and the period jitter estimate is 0.23 to 0.28% (stretch row jitter), dominated by the driver's header current noise.
 
@@ -116,7 +116,7 @@ The project needs `signoff`, the sign-off tool installed on these machines, toge
 | spice/ | the top level |
 | rtl/, scripts/, tools/verilog_to_spice.py | the sequencer and its synthesis to a SPICE netlist |
 | benches/ | ngspice testbenches |
-| tools/ | the clock measurement, the temperature sweep and the CPU time table |
+| tools/ | the clock measurement, the temperature sweep, the CPU time table and the cost of whole-circuit runs side by side |
 | tests/ | tests of the measurement code, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | crossings/ | the configuration of the runs outside CI |
