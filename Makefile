@@ -9,7 +9,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bhisti_*.tcl))
 
-.PHONY: all netlists seq layout sim test unit signoff crossings convergence datasheet mim_unit clean
+.PHONY: all netlists seq layout sim test unit signoff crossings convergence datasheet mim_unit flow clean
 
 all: netlists seq layout
 
@@ -71,6 +71,10 @@ sim: all
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# sequencer through the stock OpenROAD flow, in build/flow_seq/flow
+flow:
+	$(PYTHON) tools/flow_seq.py
 
 # every configuration, whole; the verdict is the last line of each. Six whole-circuit ngspice
 # runs at once give this 8-core machine its most simulated time a second, and eight cost each
