@@ -43,3 +43,7 @@ That is within the project's limit of 180 CPU minutes by under one minute, and o
 ## Commit d5df8dc
 
 `bash .ci/run` on commit d5df8dc, whose decks and design files are those of 921d76c and whose Makefile runs signoff with `-j 6` (runs/ci_scaling.md), ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 28 min 59 s and exited 0 with the same verdicts, and values.csv is identical to that of the run of 35a659e. Its processes used 9875 s of user and 32 s of system CPU time, 165.1 CPU minutes, within the 180-minute limit and over the 150-minute aim. ngspice's own analysis time summed to 163.8 minutes (runs/cpu_times_d5df8dc.md), against 189.8 and 202.2 for the same decks at eight runs at once. The accuracy runs cost 29 CPU seconds a simulated microsecond and started first; the lock runs, which signoff starts after the accuracy, line and tone runs, ended last.
+
+## Commit f2e70c5
+
+`bash .ci/run` on commit f2e70c5 (records and a unit test beside the decks of d5df8dc) ran in a clean clone with an empty HOME and exited 0 with the same verdicts (bhisti_clock SIGNOFF OPEN with only the rows not built, bhisti_ota and bhisti_pd SIGNOFF PASS). It was not a quiet run: for most of it other jobs (the OpenROAD flow and Icarus benches of the sequencer) shared the machine. It took 39 min 49 s and 13302 s of user CPU time, 221.7 CPU minutes, which says nothing about the budget.
