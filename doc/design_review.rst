@@ -212,6 +212,16 @@ The plan was reviewed before design work by working concrete failing cases throu
      - low
      - Kept small by R27 and stated, not balanced: 0.5 fF over the four Cref units, 0.026% of the period, by which the runs read long.
      - The plates bench's coupling_ff and coupling_term_pct; runs/mim_unit/mim_unit.txt.
+   * - R37
+     - With eight whole-circuit runs at once on the 8-core CI machine each run costs 1.7 to 2 times the CPU time of a run alone, so the CPU minutes of CI measure the sharing as much as the work.
+     - medium
+     - signoff runs six at once (the Makefile's SIGNOFF_CORES, the number of cores where fewer). The same decks took 165.1 CPU minutes against 179.1 to 216.4.
+     - runs/ci_scaling.md (tools/ngspice_scaling.sh) and runs/ci_time.md.
+   * - R38
+     - Synthesis maps the run latch to a dlxtn_1 whose gate merges window_run with en through a nor2b, so en reaches a latch gate through logic; and the sequencer netlist of the whole-circuit runs holds only +0.13 ns of hold margin at the run latch race on ph2 (ff, -40 C, 5% derate), where the flow's netlist adds two delay cells.
+     - low
+     - Not changed in this release; the release of run sees a steady D input, and the margin is positive. Listed in signoff/pending (seq_run_latch_gate, seq_hold_margin_spice).
+     - The flow bench (rows flow_violations, setup_slack, hold_slack) times the flow's own netlist at the slow and fast corners.
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low
