@@ -218,10 +218,15 @@ The plan was reviewed before design work by working concrete failing cases throu
      - signoff runs six at once (the Makefile's SIGNOFF_CORES, the number of cores where fewer). The same decks took 165.1 CPU minutes against 179.1 to 216.4.
      - runs/ci_scaling.md (tools/ngspice_scaling.sh) and runs/ci_time.md.
    * - R38
-     - Synthesis maps the run latch to a dlxtn_1 whose gate merges window_run with en through a nor2b, so en reaches a latch gate through logic; and the sequencer netlist of the whole-circuit runs holds only +0.13 ns of hold margin at the run latch race on ph2 (ff, -40 C, 5% derate), where the flow's netlist adds two delay cells.
+     - The sequencer netlist of the whole-circuit runs holds only +0.13 ns of hold margin at the run latch race on ph2 (ff, -40 C, 5% derate, static timing of a resynthesis without wiring), where the flow's netlist adds two delay cells.
      - low
-     - Not changed in this release; the release of run sees a steady D input, and the margin is positive. Listed in signoff/pending (seq_run_latch_gate, seq_hold_margin_spice).
+     - Not changed in this release; the margin is positive. Listed in signoff/pending (seq_hold_margin_spice).
      - The flow bench (rows flow_violations, setup_slack, hold_slack) times the flow's own netlist at the slow and fast corners.
+   * - R39
+     - Synthesis maps the run latch to a dlxtn_1 whose data is en and whose gate is closed through a nor2b by en, so en rising in the ph0 step sets run at once. det then rises in mid-period with no reset before it and a transfer follows, which breaks R13 in the netlist that the whole-circuit runs use, while the RTL holds it.
+     - high
+     - Not fixed in this release. A run latch mapped to dlrtp_1 (D high, the run window as gate, en as reset) gave no failure in a hand-edited copy of the netlist; the RTL should instantiate that kit latch as it does the windows.
+     - Row sequencer_netlist_bench (the sequencer testbench on build/seq/bhisti_seq.v, 1699 failures), listed in signoff/pending.
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low
@@ -231,7 +236,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - The pol toggle and the end of xfer shared the ph4 edge, so their order rested on a flip-flop being slower than a gate.
      - low
      - pol toggles in the 225 to 315 degree window, 45 degrees after xfer ends with ph4.
-     - The whole-circuit benches run this sequencer. The self-checking sequencer bench that would check slot order is not built (sequencer_bench in signoff/pending).
+     - Row sequencer_bench: the sequencer testbench checks that pol moves only with det and xfer low, at least one ring step after xfer falls.
    * - L3
      - The leaf schematics are grids of devices joined by net labels with no wires, so a reader sees a netlist, not a circuit.
      - low
