@@ -40,7 +40,7 @@ en high runs the clock. en low holds the sequencer in reset with every detector 
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 921d76c (`bash .ci/run` with an empty HOME, 2026-12-24, ending SIGNOFF OPEN for bhisti_clock and SIGNOFF PASS for bhisti_pd and bhisti_ota), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model, the logic bench and the flow are not built. Misses are in bold and stand in signoff/pending with their reasons; the stretch rows are aims beyond the specification's binding rows. The step-halving record under runs/convergence shows every whole-circuit percentage figure within 0.05 points at tt, ss_cold and ff_hot, with no bad detector cycle.
+Every figure below is from the clean-clone CI run of commit a71d5bd (`bash .ci/run` with an empty HOME, 2026-12-24, ending SIGNOFF OPEN for bhisti_clock and SIGNOFF PASS for bhisti_pd and bhisti_ota; its analog figures equal those of commit 921d76c), which doc/datasheet.md records with every corner and sample. The detector (bhisti_pd) and the integrator (bhisti_ota) ran from their extracted Magic layouts; the reference, driver, ring and sequencer ran from schematics, with the kit cells extracted. The real-number model is not built. The sequencer testbench runs in Icarus on the RTL and on the synthesised netlist, and the flow figures are the stock OpenROAD flow's netlist timed at the slow and fast Liberty corners. Misses are in bold and stand in signoff/pending with their reasons; the stretch rows are aims beyond the specification's binding rows. The step-halving record under runs/convergence shows every whole-circuit percentage figure within 0.05 points at tt, ss_cold and ff_hot, with no bad detector cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -56,11 +56,11 @@ Every figure below is from the clean-clone CI run of commit 921d76c (`bash .ci/r
 | ota_phase_margin | 55 min | 88.62 | 96.78 | 87.92 | deg |
 | cmfb_phase_margin | 45 min | 95.48 | 98.96 | 94.48 | deg |
 | model_agreement | -0.3 min, 0.3 max | not built | not built | not built | % |
-| sequencer_bench | 0 max | not built | not built | not built |  |
-| sequencer_reset | 0 max | not built | not built | not built |  |
-| flow_violations | 0 max | not built | not built | not built |  |
-| setup_slack | 0 min | not built | not built | not built | ns |
-| hold_slack | 0 min | not built | not built | not built | ns |
+| sequencer_bench | 0 max | 0 |  |  |  |
+| sequencer_reset | 0 max | 0 |  |  |  |
+| flow_violations | 0 max | 0 |  |  |  |
+| setup_slack | 0 min | 36.51 |  |  | ns |
+| hold_slack | 0 min | 0.8302 |  |  | ns |
 | jitter (stretch) | 0.1 max | **0.2796** | **0.232** | **0.2387** | % |
 | temperature (stretch) | 1 max | **5.694** |  |  | % |
 | lock_reaches_reference | -1 min, 1 max | -0.1482 | -0.002407 | -0.1272 | % |
@@ -79,6 +79,7 @@ Every figure below is from the clean-clone CI run of commit 921d76c (`bash .ci/r
 | bad_cycles_lock | 0 max | 0 | 0 | 0 |  |
 | bad_cycles_line | 0 max | 0 | 0 | 0 |  |
 | bad_cycles_tone | 0 max | 0 | 0 | 0 |  |
+| sequencer_netlist_bench | 0 max | **1699** |  |  |  |
 
 The period error is taken against 2 ln2 Rref Cref from a replica leg and Cref half in the same deck, drawn with mult raised so that they carry no mismatch, so a sample's own mismatch counts as error. Frequency is the clk_out period averaged over whole detector cycles (two VCO periods). Tone and start-up figures use single detector cycles.
 
@@ -87,6 +88,7 @@ How the whole-circuit runs are made: the sequencer's kit cells run extracted (ju
 Extraction's own error: Magic still counts the metal4 over each Cref unit's one contact as plate-to-plate capacitance, about 0.5 fF over the four units, which silicon does not have, so the runs read the period about 0.026% long. The plates bench prints all that extraction adds between the plates beyond the kit's units (row plate_coupling, at most 0.1%), and the far end is balanced against the physical plate capacitance alone.
 
 Known limits of this release:
+- The synthesised sequencer netlist, which the whole-circuit runs use, breaks the reset-first rule when en rises in the ph0 step: its run latch takes en as data with a gate closed by en (row sequencer_netlist_bench, 1699 failures in the testbench; the RTL passes). The RTL should instantiate the kit latch for run, as it does the windows.
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
 - The last CI run took 165.1 CPU minutes and 28 min 59 s on this 8-core machine with signoff at six runs at once (commit d5df8dc, runs/ci_time.md), within the 180-minute limit. Runs of the same decks at eight at once took 179.1 to 216.4 CPU minutes. The 150 CPU minutes and 25 minutes that would leave room for the model's bench are out of reach with these runs (ci_budget in signoff/pending, runs/attempts/ci_budget.md).
 - The locked frequency alternates from one detector cycle to the next by about 0.05% of the period peak to peak at tt, from what remains of the polarity asymmetry (tone_baseline reads 0.037% against its 0.05%).

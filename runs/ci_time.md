@@ -47,3 +47,11 @@ That is within the project's limit of 180 CPU minutes by under one minute, and o
 ## Commit f2e70c5
 
 `bash .ci/run` on commit f2e70c5 (records and a unit test beside the decks of d5df8dc) ran in a clean clone with an empty HOME and exited 0 with the same verdicts (bhisti_clock SIGNOFF OPEN with only the rows not built, bhisti_ota and bhisti_pd SIGNOFF PASS). It was not a quiet run: for most of it other jobs (the OpenROAD flow and Icarus benches of the sequencer) shared the machine. It took 39 min 49 s and 13302 s of user CPU time, 221.7 CPU minutes, which says nothing about the budget.
+
+## Commit a47168d
+
+`bash .ci/run` on commit a47168d (the flow bench added) ran in a clean clone with an empty HOME and exited 0: bhisti_clock SIGNOFF OPEN with only pending rows failing, bhisti_ota and bhisti_pd SIGNOFF PASS, with flow_violations 0, setup_slack 36.51 ns and hold_slack 0.83 ns. Other jobs shared the machine for all of it, so its 42 min 32 s and 11653 s of user CPU time (194.2 CPU minutes) say nothing about the budget.
+
+## Commit a71d5bd
+
+`bash .ci/run` on commit a71d5bd (the logic benches and the planted logic fault added) ran in a clean clone with an empty HOME and exited 0: bhisti_clock SIGNOFF OPEN with only pending rows failing (model_agreement and sequencer_netlist_bench), both planted faults caught, bhisti_ota and bhisti_pd SIGNOFF PASS. Other jobs shared the machine for part of it, so its 36 min 44 s and 11330 s of user CPU time (188.8 CPU minutes) say nothing about the budget. doc/datasheet.md is generated from this run.
