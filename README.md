@@ -90,7 +90,7 @@ Extraction's own error: Magic still counts the metal4 over each Cref unit's one 
 Known limits of this release:
 - The synthesised sequencer netlist, which the whole-circuit runs use, breaks the reset-first rule when en rises in the ph0 step: its run latch takes en as data with a gate closed by en (row sequencer_netlist_bench, 1699 failures in the testbench; the RTL passes). The RTL should instantiate the kit latch for run, as it does the windows.
 - CPU ripple in step with clk_out shifts the locked period (+1.28% for 100 mVpp at clk_out, +0.73% at half of it, at tt on schematics, runs/crossings, commit bd31ef1; not rerun with this release).
-- The last CI run took 165.1 CPU minutes and 28 min 59 s on this 8-core machine with signoff at six runs at once (commit d5df8dc, runs/ci_time.md), within the 180-minute limit. Runs of the same decks at eight at once took 179.1 to 216.4 CPU minutes. The 150 CPU minutes and 25 minutes that would leave room for the model's bench are out of reach with these runs (ci_budget in signoff/pending, runs/attempts/ci_budget.md).
+- The last CI run took 165.1 CPU minutes and 28 min 59 s on this 8-core machine with signoff at six runs at once (commit d5df8dc, runs/ci_time.md), within the 180-minute limit, but the next quiet run of the same decks with the logic and flow benches (commit 2952dfb) took 187.1 CPU minutes and 32 min 14 s, over it. Runs of the same decks at eight at once took 179.1 to 216.4 CPU minutes. The 150 CPU minutes and 25 minutes that would leave room for the model's bench are out of reach with these runs (ci_budget in signoff/pending, runs/attempts/ci_budget.md).
 - The locked frequency alternates from one detector cycle to the next by about 0.05% of the period peak to peak at tt, from what remains of the polarity asymmetry (tone_baseline reads 0.037% against its 0.05%).
 - The frequency follows the resistor's temperature coefficient (stretch row temperature, 5.7% over -40 to 125 C), and the period jitter estimate is 0.23 to 0.28% (stretch row jitter), dominated by the driver's header current noise.
 

@@ -55,3 +55,7 @@ That is within the project's limit of 180 CPU minutes by under one minute, and o
 ## Commit a71d5bd
 
 `bash .ci/run` on commit a71d5bd (the logic benches and the planted logic fault added) ran in a clean clone with an empty HOME and exited 0: bhisti_clock SIGNOFF OPEN with only pending rows failing (model_agreement and sequencer_netlist_bench), both planted faults caught, bhisti_ota and bhisti_pd SIGNOFF PASS. Other jobs shared the machine for part of it, so its 36 min 44 s and 11330 s of user CPU time (188.8 CPU minutes) say nothing about the budget. doc/datasheet.md is generated from this run.
+
+## Commit 2952dfb
+
+`bash .ci/run` on commit 2952dfb (the decks of d5df8dc, with the logic, logic_netlist and flow benches and the planted logic fault) ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 32 min 14 s and exited 0: bhisti_clock SIGNOFF OPEN with only pending rows failing and both planted faults caught, bhisti_ota and bhisti_pd SIGNOFF PASS. Its processes used 11184 s of user and 43 s of system CPU time, 187.1 CPU minutes, over the 180-minute limit. ngspice's own analysis time summed to 184.7 minutes against 163.8 for the same decks in the run of d5df8dc, so six runs at once left the cost of a time point varying by about an eighth between two quiet runs.

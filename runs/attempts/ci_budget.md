@@ -27,4 +27,4 @@ Tried and set aside, each on the accuracy deck of the CI run of 35a659e, copied 
 
 The whole-circuit runs simulate 346 us: eleven accuracy runs of 9.5 us, three tone runs of 26.5 us (20 us of which are the two 100 kHz tone periods that the specification names), three lock runs of 26 us (10 us of them the specified ramp), three line runs of 18.5 us and three temperature runs of 9.5 us. A mismatch sample starts with its control up to about 26 mV from its own lock (4% in period in sample 4) and the loop removes about a third of an error each 0.5 us detector cycle, so its window cannot open much before 6.5 us if it is to read within 0.02 points of the lock. A simulated microsecond costs 20 CPU seconds for a run alone and 29 to 41 with six to eight runs at once, and all runs together make 0.19 to 0.24 simulated microseconds a second. These 346 us therefore cost at least about 167 CPU minutes at six runs at once and take 24 to 30 minutes with perfect packing, so 150 CPU minutes and 25 minutes cannot both be met. Shorter windows would give figures that are not yet locked, which is how attempt 2 failed. On two cores, where each run costs about 19 CPU seconds a simulated microsecond, the same runs take about 110 CPU minutes and 55 minutes.
 
-The project's own limit of 180 CPU minutes held in attempt 4, but eight-run attempts of the same decks varied by a fifth, so the margin is about 15 minutes. The lock bench's kick could come 3.5 us earlier, with its final window opening 3 us after the ramp, for about 5 CPU minutes; that was not done here, because its final window would then read the ss_cold lock about 0.14 points high. The row stays open in signoff/pending (ci_budget) with its best figure.
+The project's own limit of 180 CPU minutes held in attempt 4 (165.1), but the next quiet run at six at once, of commit 2952dfb with the same decks and the logic and flow benches beside them, took 187.1 CPU minutes, its ngspice analysis 184.7 minutes against 163.8. The limit is therefore not held either. The lock bench's kick could come 3.5 us earlier, with its final window opening 3 us after the ramp, for about 5 CPU minutes; that was not done here, because its final window would then read the ss_cold lock about 0.14 points high. The row stays open in signoff/pending (ci_budget) with its best figure.
