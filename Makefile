@@ -76,10 +76,11 @@ unit:
 flow:
 	$(PYTHON) tools/flow_seq.py
 
-# every configuration, whole; the verdict is the last line of each. Six whole-circuit ngspice
-# runs at once give this 8-core machine its most simulated time a second, and eight cost each
-# run about twice the CPU time of one alone (runs/ci_scaling.md).
-SIGNOFF_CORES ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# Every configuration, whole; the verdict is the last line of each. On this 8-core machine a
+# whole-circuit ngspice run costs 1.1 to 1.4 times the CPU time of one alone with four at once,
+# 1.5 to 1.6 times with six and about twice with eight (runs/ci_scaling.md). CI is held to its
+# CPU minutes first, so it runs four at once and takes longer than with six.
+SIGNOFF_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run -j $(SIGNOFF_CORES) $$config"; \

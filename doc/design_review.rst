@@ -220,13 +220,13 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R38
      - The sequencer netlist of the whole-circuit runs holds only +0.13 ns of hold margin at the run latch race on ph2 (ff, -40 C, 5% derate, static timing of a resynthesis without wiring), where the flow's netlist adds two delay cells.
      - low
-     - Not changed in this release; the margin is positive. Listed in signoff/pending (seq_hold_margin_spice).
-     - The flow bench (rows flow_violations, setup_slack, hold_slack) times the flow's own netlist at the slow and fast corners.
+     - The run window now opens on ph3 (135 to 180 degrees), 45 degrees after the detect window closes, so run never rises as armed and detect close. The same static timing of the resynthesis now gives 12.6 ns of hold slack at ff -40 C, ss -40 C, ff 100 C and tt.
+     - The flow bench (rows flow_violations, setup_slack, hold_slack) times the flow's own netlist at the slow and fast corners; its hold slack is 12.6 ns.
    * - R39
      - Synthesis maps the run latch to a dlxtn_1 whose data is en and whose gate is closed through a nor2b by en, so en rising in the ph0 step sets run at once. det then rises in mid-period with no reset before it and a transfer follows, which breaks R13 in the netlist that the whole-circuit runs use, while the RTL holds it.
      - high
-     - Not fixed in this release. A run latch mapped to dlrtp_1 (D high, the run window as gate, en as reset) gave no failure in a hand-edited copy of the netlist; the RTL should instantiate that kit latch as it does the windows.
-     - Row sequencer_netlist_bench (the sequencer testbench on build/seq/bhisti_seq.v, 1699 failures), listed in signoff/pending.
+     - The RTL instantiates the run latch as a kit dlrtp_1 (D high, the run window as gate, en as reset), as it does the windows. The reset and transfer slots also take en itself, because with the kit latch run cleared one cell delay after detect when en fell in a detect period, and the testbench saw rst rise as det fell.
+     - Rows sequencer_bench and sequencer_netlist_bench (the same testbench on the RTL and on build/seq/bhisti_seq.v, 0 failures each).
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low

@@ -15,14 +15,14 @@ for {set i 0} {$i < 8} {incr i} {
 }
 
 # Each window opens on the rise of one phase through its and2b's B pin and
-# closes a quarter period later on the rise of the phase two steps on, through
-# A_N. The opening copy on the window's output has the window's own waveform,
+# closes on the rise of a later phase through A_N, two steps on or, for run,
+# one. The opening copy on the window's output has the window's own waveform,
 # traced from the opening phase, so it sets each latch's cycle and its opening
 # edge for setup. Its fall is traced through B, not A_N, so it takes no hold
 # check.
-foreach {window open close} {detect 0 2  run 2 4  divide 4 6  polarity 5 7} {
+foreach {window open close} {detect 0 2  run 3 4  divide 4 6  polarity 5 7} {
   create_generated_clock -name ${window}_open -source [get_ports "ph\[$open\]"] \
-    -master_clock ph$open -edges {1 2 3} -edge_shift [list 0 [expr {-$period / 4.0}] 0] \
+    -master_clock ph$open -edges {1 2 3} -edge_shift [list 0 [expr {($close - $open) * $period / 8.0 - $period / 2.0}] 0] \
     [get_pins u_window_$window/X]
 }
 set_false_path -hold -to [get_clocks *_open]

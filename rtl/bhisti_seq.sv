@@ -25,7 +25,7 @@ module bhisti_seq (
 );
 
   logic window_detect;   // 0 to 90 deg
-  logic window_run;      // 90 to 180 deg
+  logic window_run;      // 135 to 180 deg
   logic window_divide;   // 180 to 270 deg
   logic window_polarity; // 225 to 315 deg
   logic run;
@@ -43,14 +43,16 @@ module bhisti_seq (
   // Windows from rising phase edges. They are kit cells so that synthesis
   // cannot merge a latch gate with other logic and give it a hazard.
   sky130_fd_sc_hd__and2b_1 u_window_detect   (.A_N(ph[2]), .B(ph[0]), .X(window_detect));
-  sky130_fd_sc_hd__and2b_1 u_window_run      (.A_N(ph[4]), .B(ph[2]), .X(window_run));
+  sky130_fd_sc_hd__and2b_1 u_window_run      (.A_N(ph[4]), .B(ph[3]), .X(window_run));
   sky130_fd_sc_hd__and2b_1 u_window_divide   (.A_N(ph[6]), .B(ph[4]), .X(window_divide));
   sky130_fd_sc_hd__and2b_1 u_window_polarity (.A_N(ph[7]), .B(ph[5]), .X(window_polarity));
 
-  // run rises in the window after en, before the reset slot of that period
-  always_latch
-    if (!en)             run = 1'b0;
-    else if (window_run) run = 1'b1;
+  // Run rises in the window after en, before the reset slot of that period. The
+  // window opens 45 degrees after the detect window closes, so the rise of run
+  // never races armed and detect as they close. It is a kit latch because
+  // synthesis otherwise folds the constant data into en, and en rising while the
+  // gate is closed would then set run at once.
+  sky130_fd_sc_hd__dlrtp_1 u_run (.D(1'b1), .GATE(window_run), .RESET_B(en), .Q(run));
 
   // transfer is armed only after a whole reset slot has passed with run high
   always_latch
@@ -76,10 +78,12 @@ module bhisti_seq (
     if (!en)                polarity_held = 1'b0;
     else if (window_detect) polarity_held = polarity;
 
-  // slot decode
+  // Slot decode. The reset and transfer slots also take en itself, because run and
+  // armed may clear a little after detect when en falls in a detect period, and the
+  // slot would then open for that moment.
   assign drive[5] = detect;
-  assign drive[4] = run & ~detect & ph[5] & ~ph[7];
-  assign drive[3] = armed & ~detect & ph[1] & ~ph[4];
+  assign drive[4] = en & run & ~detect & ph[5] & ~ph[7];
+  assign drive[3] = en & armed & ~detect & ph[1] & ~ph[4];
   assign drive[2] = polarity;
   assign drive[1] = ph[1] & ~ph[4];
   assign drive[0] = ph[5] & ~ph[0];

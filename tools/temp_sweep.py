@@ -47,7 +47,8 @@ def main():
         return 2
     header = open(header_path).read()
 
-    runs = {}
+    # one run at a time, so that the bench takes one of signoff's job slots like any other
+    frequencies, failed = {}, []
     for temperature in TEMPERATURES:
         run_folder = os.path.join(folder, f"temp_{temperature}")
         os.makedirs(run_folder, exist_ok=True)
@@ -56,14 +57,9 @@ def main():
         # the kit's models need ngspice's HSPICE compatibility mode, which signoff sets only in its own folder
         shutil.copyfile(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_SPINIT),
                         os.path.join(run_folder, ".spiceinit"))
-        log = open(os.path.join(run_folder, "run.log"), "w")
-        runs[temperature] = (run_folder, log, subprocess.Popen(
-            ["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT))
-
-    frequencies, failed = {}, []
-    for temperature, (run_folder, log, process) in runs.items():
-        code = process.wait()
-        log.close()
+        with open(os.path.join(run_folder, "run.log"), "w") as log:
+            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
         text = open(os.path.join(run_folder, "run.log"), errors="replace").read()
         if code != 0 or re.search(r"(?m)^Error", text):
             failed.append(f"{temperature} C: ngspice failed, see {run_folder}/run.log")

@@ -62,16 +62,16 @@ module reset_case #(
       .clk_out(clk_out)
   );
 
-  // the state latches of the RTL
+  // The state latches of the RTL. The run latch is a kit cell whose state sits in a
+  // primitive, so it starts at x in every case.
   initial
     if (DEPOSIT) begin
-      dut.run = STATE[0];
-      dut.armed = STATE[1];
-      dut.detect = STATE[2];
-      dut.divided = STATE[3];
-      dut.polarity = STATE[4];
-      dut.polarity_held = STATE[5];
-      dut.clock_enable = STATE[6];
+      dut.armed = STATE[0];
+      dut.detect = STATE[1];
+      dut.divided = STATE[2];
+      dut.polarity = STATE[3];
+      dut.polarity_held = STATE[4];
+      dut.clock_enable = STATE[5];
     end
 `endif
 
@@ -81,8 +81,8 @@ module reset_case #(
   task automatic report();
     unknown = 1;
     if (DEPOSIT)
-      $display("UNKNOWN %0.3f ns: state %07b, phase position %0d: det..clk_out = %b",
-               $realtime, STATE[6:0], POSITION, outputs);
+      $display("UNKNOWN %0.3f ns: state %06b, phase position %0d: det..clk_out = %b",
+               $realtime, STATE[5:0], POSITION, outputs);
     else
       $display("UNKNOWN %0.3f ns: x state, phase position %0d: det..clk_out = %b",
                $realtime, POSITION, outputs);
@@ -109,7 +109,7 @@ module bhisti_seq_reset;
 
   // Outputs are checked from one VCO period after en falls to the end of the run. By then ph0
   // has been low, so the clock gate's latch, which en does not clear, holds en.
-  localparam int STATE_BITS = 7;
+  localparam int STATE_BITS = 6;
   localparam int STATES = 1 << STATE_BITS;
   localparam real LOW_HZ = 3.0e6;
   localparam real HIGH_HZ = 5.5e6;

@@ -18,6 +18,12 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Isolation cells in the mapped netlist.** abc mapped ordinary logic to sky130_fd_sc_hd__lpflow_isobufsrc cells. The synthesis script excludes the lpflow cells.
 
+**Run latch folded into en.** The RTL wrote run as a latch set to 1 in its window and cleared by en. Synthesis folded the constant into a dlxtn_1 whose data was en and whose gate was closed through a nor2b by en, so en rising in the ph0 step set run at once and det rose in mid-period with no reset first (1699 failures of the testbench on the netlist, none on the RTL). The RTL now instantiates the run latch as a kit dlrtp_1.
+
+**Reset slot opened as en fell.** With run in a kit latch, run cleared one cell delay after detect when en fell during a detect period, and rst rose for that moment as det fell. The reset and transfer slot decodes now take en itself.
+
+**Run rose as armed closed.** The run window opened on ph2, the edge that closes the detect window, where armed and detect sample run. Static timing gave 0.13 ns of hold margin at ff, -40 C. The run window now opens on ph3, and the margin is 12.6 ns.
+
 ## Period detector (bhisti_pd)
 
 **Series rail switches too resistive.** Stacking a pol device and a det device in each rail path gave 0.22% of 2 Rref. Each path now has one rail device, and pol steers det onto its gate.
