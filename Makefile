@@ -94,9 +94,13 @@ test: clean
 
 # datasheet figures and CPU times from the last whole signoff run
 RUN_NAME ?= the last whole run of signoff run signoff/bhisti_clock.toml
+PLOTS := plot_startup.png plot_tone.png plot_supply.png plot_temperature.png bhisti_pd_layout.png bhisti_ota_layout.png
 datasheet:
+	$(PYTHON) tools/plots.py build/signoff/bhisti_clock/spec doc --run "$(RUN_NAME)"
 	$(PYTHON) tools/datasheet.py build/signoff/bhisti_clock/spec --config signoff/bhisti_clock.limits.toml \
-	  --config signoff/bhisti_clock.toml --run "$(RUN_NAME)" > doc/datasheet.md
+	  --config signoff/bhisti_clock.toml --run "$(RUN_NAME)" --front doc/datasheet_front.md \
+	  --pending signoff/pending --model-corners tt,ss_cold,ff_hot $(addprefix --plot ,$(PLOTS)) > doc/datasheet.md.tmp
+	mv doc/datasheet.md.tmp doc/datasheet.md
 	$(PYTHON) tools/cpu_times.py build/signoff/bhisti_clock/spec --title "$(RUN_NAME)" > runs/cpu_times.md
 
 # runs outside CI, recorded under runs/crossings/ whatever they print, failures too

@@ -1,4 +1,5 @@
 import os
+import pytest
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
@@ -101,3 +102,83 @@ def test_missing_included_file_fails(tmp_path):
         assert "gone.inc" in str(error)
     else:
         raise AssertionError("a missing include passed")
+
+
+MODEL_LOG = """model_freq_mhz = 4.00478
+transistor_freq_mhz = 4.00592
+freq_error_pct = -0.0285849
+vco_gain_mhz_per_v = 6.8009
+vco_vdd_khz_per_v = 121.76
+vco_gnd_khz_per_v = -117.94
+loop_gain = 0.446931
+lock_settle_us = 2.9321
+""" + "".join(f"{rail}_tone_{key}_pct = {0.1 * (index + 1) + (0.05 if rail == 'gnd' else 0):.3f}\n"
+              for rail in ("vdd", "gnd") for index, (key, _) in enumerate(datasheet.TONES))
+
+
+def model_folder(tmp_path, corners, text=MODEL_LOG):
+    for corner in corners:
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+
+
+def tone_values(corners):
+    return {name: [{"row": name, "where": corner, "value": str(value), "unit": "%", "netlist": "schematic"}
+                   for corner, value in zip(corners, values)]
+            for name, values in (("supply_tone", (0.378, 0.618)), ("ground_tone", (0.379, 0.509)))}
+
+
+def test_model_section_prints_the_model_and_the_transistor_point(tmp_path):
+    corners = ["tt", "ss_cold"]
+    model_folder(tmp_path, corners)
+    text = datasheet.model_section(str(tmp_path), corners, tone_values(corners))
+    assert "| Model against transistors (%) | -0.0286 | -0.0286 |" in text
+    assert "| VDD, 10 kHz | 0.1 | 0.1 |" in text
+    assert "| ground, 1 MHz | 0.55 | 0.55 |" in text
+    assert "| VDD, 100 kHz, transistors (row supply_tone) | 0.378 | 0.618 |" in text
+    assert "| ground, 100 kHz, transistors (row ground_tone) | 0.379 | 0.509 |" in text
+
+
+def test_model_section_fails_without_its_inputs(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.model_section(str(tmp_path), ["tt"], tone_values(["tt"]))
+    model_folder(tmp_path, ["tt"], MODEL_LOG.replace("loop_gain = 0.446931\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no loop_gain"):
+        datasheet.model_section(str(tmp_path), ["tt"], tone_values(["tt"]))
+    (tmp_path / "model" / "tt" / "command.log").write_text(MODEL_LOG)
+    with pytest.raises(datasheet.DatasheetError, match="no supply_tone"):
+        datasheet.model_section(str(tmp_path), ["tt"], {})
+
+
+def test_model_figures_refuse_a_garbled_number(tmp_path):
+    model_folder(tmp_path, ["tt"], "loop_gain = 0.4x\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.model_figures(str(tmp_path), "tt")
+
+
+def test_misses_list_unmet_rows_and_pending_items():
+    rows = {"a": {"about": "row a"}, "b": {"about": "row b", "stretch": True}, "c": {"about": "row c"}}
+    values = {"b": [{"where": "tt", "value": "5.7"}]}
+    status = {"row a": "met on the schematic", "row b": "missed on the schematic (stretch)"}
+    text = datasheet.misses(rows, values, status, [("ci_budget", "over by 3 minutes")])
+    assert "- a " not in text
+    assert "- b (stretch row, missed on the schematic (stretch)): tt: 5.7" in text
+    assert "- c (not run): no figure" in text
+    assert "- ci_budget: over by 3 minutes" in text
+
+
+def test_pending_rows_need_a_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("model_row  not built\nlonely_key\n")
+    with pytest.raises(datasheet.DatasheetError, match="no reason"):
+        datasheet.load_pending(str(path))
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.load_pending(str(tmp_path / "missing"))
+
+
+def test_a_missing_plot_fails(tmp_path):
+    (tmp_path / "one.png").write_bytes(b"png")
+    assert "![one.png](one.png)" in datasheet.plots_section(str(tmp_path), ["one.png"])
+    with pytest.raises(datasheet.DatasheetError, match="no such plot"):
+        datasheet.plots_section(str(tmp_path), ["one.png", "two.png"])
