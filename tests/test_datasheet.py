@@ -182,3 +182,17 @@ def test_a_missing_plot_fails(tmp_path):
     assert "![one.png](one.png)" in datasheet.plots_section(str(tmp_path), ["one.png"])
     with pytest.raises(datasheet.DatasheetError, match="no such plot"):
         datasheet.plots_section(str(tmp_path), ["one.png", "two.png"])
+
+
+def test_summary_puts_corners_in_columns_and_samples_as_a_range():
+    rows = {"a": {"about": "row a", "min": -1, "max": 1, "unit": "%"},
+            "b": {"about": "row b", "max": 0.1, "unit": "%", "stretch": True},
+            "c": {"about": "row c", "max": 0}}
+    values = {"a": [{"where": "tt sample 2", "value": "-0.3"}, {"where": "tt sample 1", "value": "0.2"},
+                    {"where": "tt sample 3", "value": "0.05"}],
+              "b": [{"where": "ss_cold", "value": "0.23"}, {"where": "tt", "value": "0.28"}]}
+    status = {"row a": "met on the schematic", "row b": "missed on the schematic (stretch)"}
+    text = datasheet.summary_table(rows, values, status, ["tt", "ss_cold"])
+    assert "| a | at least -1, at most 1 | -0.3 to 0.2 |  | % |" in text
+    assert "| b (stretch) | at most 0.1 | **0.28** | **0.23** | % |" in text
+    assert "| c | at most 0 | **not run** |  |  |" in text

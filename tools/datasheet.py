@@ -155,6 +155,32 @@ def table(rows, values, status, run, netlists):
     return "\n".join(lines) + "\n"
 
 
+def summary_table(rows, values, status, corners):
+    """One line a row with a column a corner, mismatch samples as their range and misses in bold."""
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Unit |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for name, spec in rows.items():
+        records = values.get(name, [])
+        text = status.get(spec.get("about", ""), "not run")
+        bold = "**" if not text.startswith("met") and not text.startswith("n/a") else ""
+        cells = []
+        for corner in corners:
+            own = [record for record in records if record["where"].split(" ")[0] == corner]
+            numbers = sorted(float(record["value"]) for record in own)
+            if not numbers:
+                cells.append("")
+            elif len(numbers) == 1:
+                cells.append(f"{bold}{numbers[0]:.4g}{bold}")
+            elif all(" sample " in record["where"] for record in own):
+                cells.append(f"{bold}{numbers[0]:.4g} to {numbers[-1]:.4g}{bold}")
+            else:
+                cells.append(bold + " / ".join(f"{float(record['value']):.4g}" for record in own) + bold)
+        if not records:
+            cells = [f"**{text}**"] + [""] * (len(corners) - 1)
+        kind = " (stretch)" if spec.get("stretch") else ""
+        lines.append(f"| {name}{kind} | {limit_text(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} |")
+    return "\n".join(lines) + "\n"
+
+
 def load_pending(path):
     """(key, reason) of each row of a pending list."""
     if not os.path.isfile(path):
@@ -271,11 +297,15 @@ def main(argv=None):
     parser.add_argument("--model-corners", help="corners of the model bench, with commas, for its section")
     parser.add_argument("--plot", action="append", default=[], help="a PNG beside the datasheet to show")
     parser.add_argument("--doc", default="doc", help="the folder of the datasheet and its plots")
+    parser.add_argument("--summary", help="print only the short table of these corners, with commas, for the README")
     options = parser.parse_args(argv)
     try:
         rows = load_rows(options.config)
         values = load_values(options.spec_folder)
         status = load_status(options.spec_folder)
+        if options.summary:
+            sys.stdout.write(summary_table(rows, values, status, options.summary.split(",")))
+            return 0
         parts = []
         if options.front:
             parts.append(open(options.front).read())
