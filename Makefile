@@ -15,10 +15,12 @@ all: netlists seq layout
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 without a netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch
+# xschem exits 1 without a netlist where HOME has no .xschem folder. A netlist carries the
+# subcells that its sheet places, so a change to any sheet or symbol remakes it.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 

@@ -47,8 +47,9 @@ def main():
         return 2
     header = open(header_path).read()
 
-    # one run at a time, so that the bench takes one of signoff's job slots like any other
-    frequencies, failed = {}, []
+    # The three runs go side by side. signoff starts this bench last, after every other
+    # whole-circuit run (it follows the order of the rows), so they fill slots left idle.
+    runs = {}
     for temperature in TEMPERATURES:
         run_folder = os.path.join(folder, f"temp_{temperature}")
         os.makedirs(run_folder, exist_ok=True)
@@ -57,9 +58,14 @@ def main():
         # the kit's models need ngspice's HSPICE compatibility mode, which signoff sets only in its own folder
         shutil.copyfile(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_SPINIT),
                         os.path.join(run_folder, ".spiceinit"))
-        with open(os.path.join(run_folder, "run.log"), "w") as log:
-            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
+        log = open(os.path.join(run_folder, "run.log"), "w")
+        runs[temperature] = (run_folder, log, subprocess.Popen(
+            ["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT))
+
+    frequencies, failed = {}, []
+    for temperature, (run_folder, log, process) in runs.items():
+        code = process.wait()
+        log.close()
         text = open(os.path.join(run_folder, "run.log"), errors="replace").read()
         if code != 0 or re.search(r"(?m)^Error", text):
             failed.append(f"{temperature} C: ngspice failed, see {run_folder}/run.log")
