@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3), a review of the corners landing added R19 to R22, and a review of the landing that closed the lock point and the loop gain added R23 to R26, and a review of the corners and drawn-core landing added R27 to R31. Work on those five added R32 to R36. This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. The detector and the integrator are drawn, and the whole-circuit runs named here simulate their extracted layouts; the reference, driver, ring and sequencer run from schematics, with the kit cells extracted.
+The plan was reviewed before design work by working concrete failing cases through it. A second reading of the plan against the specification added four cases (C1 to C4), and a review of the first whole-circuit runs added R10 to R18 and three lesser findings (L1 to L3), a review of the corners landing added R19 to R22, and a review of the landing that closed the lock point and the loop gain added R23 to R26, and a review of the corners and drawn-core landing added R27 to R31. Work on those five added R32 to R36, and the landings of the flow, the logic benches and the model added R37 to R41. This table keeps each case, its severity, the fix or the reason for none, and the test or run that covers it. The detector and the integrator are drawn, and the whole-circuit runs named here simulate their extracted layouts; the reference, driver, ring and sequencer run from schematics, with the kit cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - R37
      - With eight whole-circuit runs at once on the 8-core CI machine each run costs 1.7 to 2 times the CPU time of a run alone, so the CPU minutes of CI measure the sharing as much as the work.
      - medium
-     - signoff runs six at once (the Makefile's SIGNOFF_CORES, the number of cores where fewer). The same decks took 165.1 CPU minutes against 179.1 to 216.4.
+     - signoff runs six at once (the Makefile's SIGNOFF_CORES, the number of cores where fewer). The same decks took 165.1 CPU minutes against 179.1 to 216.4. With the model bench added it runs four at once (R41).
      - runs/ci_scaling.md (tools/ngspice_scaling.sh) and runs/ci_time.md.
    * - R38
      - The sequencer netlist of the whole-circuit runs holds only +0.13 ns of hold margin at the run latch race on ph2 (ff, -40 C, 5% derate, static timing of a resynthesis without wiring), where the flow's netlist adds two delay cells.
@@ -227,6 +227,16 @@ The plan was reviewed before design work by working concrete failing cases throu
      - high
      - The RTL instantiates the run latch as a kit dlrtp_1 (D high, the run window as gate, en as reset), as it does the windows. The reset and transfer slots also take en itself, because with the kit latch run cleared one cell delay after detect when en fell in a detect period, and the testbench saw rst rise as det fell.
      - Rows sequencer_bench and sequencer_netlist_bench (the same testbench on the RTL and on build/seq/bhisti_seq.v, 0 failures each).
+   * - R40
+     - The model's peak deviation under a 100 kHz tone reads about a quarter below the transistors' at every corner (VDD: 0.287 / 0.477 / 0.200% against 0.377 / 0.618 / 0.280% at tt / ss_cold / ff_hot). Its rail terms come from the ring and driver held 1.2 us at each rail step and from the detector's reset level, so what a moving rail does to the sequencer's edges and to the integrator is not in it.
+     - medium
+     - Not changed. The model's sweep shows the shape over the tone frequency, and the judged tone figures are the transistors'. The datasheet prints the model's 100 kHz point beside the transistors'.
+     - The model bench's vdd_tone_100khz_pct and gnd_tone_100khz_pct beside rows supply_tone and ground_tone (doc/datasheet.md, section Real-number model).
+   * - R41
+     - signoff starts the whole-circuit benches in the order of the rows that use them, so the accuracy samples run first and the lock, model and temperature runs last. With four runs at once the temperature sweep, run one temperature at a time, was the last job for about 12 minutes with three slots idle, and CI took 52 min 36 s (commit 889604c).
+     - medium
+     - The temperature sweep runs its three temperatures side by side again, since it starts after every other whole-circuit run. CI stays at four runs at once, which holds the 180 CPU minutes but not the 30 minutes that the specification aims at (ci_budget).
+     - runs/ci_time.md and runs/attempts/ci_budget.md.
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low

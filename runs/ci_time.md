@@ -59,3 +59,11 @@ That is within the project's limit of 180 CPU minutes by under one minute, and o
 ## Commit 2952dfb
 
 `bash .ci/run` on commit 2952dfb (the decks of d5df8dc, with the logic, logic_netlist and flow benches and the planted logic fault) ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 32 min 14 s and exited 0: bhisti_clock SIGNOFF OPEN with only pending rows failing and both planted faults caught, bhisti_ota and bhisti_pd SIGNOFF PASS. Its processes used 11184 s of user and 43 s of system CPU time, 187.1 CPU minutes, over the 180-minute limit. ngspice's own analysis time summed to 184.7 minutes against 163.8 for the same decks in the run of d5df8dc, so six runs at once left the cost of a time point varying by about an eighth between two quiet runs.
+
+## Commit 889604c
+
+`bash .ci/run` on commit 889604c (the run latch of R39, the model bench, the accuracy window of 2 us, signoff at four runs at once) ran in a clean clone with an empty HOME and exited 0: SIGNOFF PASS for bhisti_clock, with its three planted faults caught, and for bhisti_ota and bhisti_pd. Block benches of another job shared the machine for most of it. It took 52 min 36 s and 10274 s of user and 52 s of system CPU time, 172.1 CPU minutes; ngspice analysis summed to 163.5 minutes.
+
+## Commit 5b203f7
+
+`bash .ci/run` on commit 5b203f7 (the schematics drawn with wires, the temperature sweep side by side again) ran in a clean clone with an empty HOME on this 8-core machine on 2026-12-24 with nothing else running, timed by /usr/bin/time. It took 41 min 9 s and exited 0: SIGNOFF PASS for bhisti_clock, bhisti_ota and bhisti_pd, with every planted fault caught. Its processes used 9074 s of user and 50 s of system CPU time, 152.1 CPU minutes; ngspice analysis summed to 143.0 minutes (runs/cpu_times.md). doc/datasheet.md and its plots are generated from this run.
