@@ -41,3 +41,7 @@ A ring VCO is frequency-locked to the zero-crossing time of a differential RC. E
 | Corners signed off | tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C) |
 
 The first detector cycle after en rises is a reset alone, so a charge left on Cref is never transferred. The frequency is within 1% of its locked value a few microseconds after a 10 us supply ramp ends.
+
+## Reading the figures
+
+Every row below gives its limit, its figure at each corner or mismatch sample and the netlist each block of its bench ran from. The jitter and temperature rows are stretch rows, aims beyond the binding rows that are printed and gate nothing. The jitter figure is an estimate from .noise, because ngspice's devices are silent in transient.
