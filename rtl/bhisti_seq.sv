@@ -50,8 +50,8 @@ module bhisti_seq (
   // Run rises in the window after en, before the reset slot of that period. The
   // window opens 45 degrees after the detect window closes, so the rise of run
   // never races armed and detect as they close. It is a kit latch because
-  // synthesis otherwise folds the constant data into en, and en rising while the
-  // gate is closed would then set run at once.
+  // synthesis otherwise folds the constant data into en, and en rising outside
+  // the window would then set run at once.
   sky130_fd_sc_hd__dlrtp_1 u_run (.D(1'b1), .GATE(window_run), .RESET_B(en), .Q(run));
 
   // transfer is armed only after a whole reset slot has passed with run high

@@ -155,13 +155,18 @@ def table(rows, values, status, run, netlists):
     return "\n".join(lines) + "\n"
 
 
+def is_met(status_text):
+    """A row that signoff judged met, or had nothing to judge."""
+    return status_text.startswith("met") or status_text.startswith("n/a")
+
+
 def summary_table(rows, values, status, corners):
     """One line a row with a column a corner, mismatch samples as their range and misses in bold."""
     lines = ["| Row | Limit | " + " | ".join(corners) + " | Unit |", "|---|---|" + "---|" * len(corners) + "---|"]
     for name, spec in rows.items():
         records = values.get(name, [])
         text = status.get(spec.get("about", ""), "not run")
-        bold = "**" if not text.startswith("met") and not text.startswith("n/a") else ""
+        bold = "" if is_met(text) else "**"
         cells = []
         for corner in corners:
             own = [record for record in records if record["where"].split(" ")[0] == corner]
@@ -202,7 +207,7 @@ def misses(rows, values, status, pending):
     missed = []
     for name, spec in rows.items():
         text = status.get(spec.get("about", ""), "not run")
-        if not text.startswith("met") and not text.startswith("n/a"):
+        if not is_met(text):
             kind = "stretch row, " if spec.get("stretch") else ""
             missed.append(f"- {name} ({kind}{text}): {figures_text(values.get(name, [])) or 'no figure'}")
     lines += missed or ["Every row was met in this run."]
