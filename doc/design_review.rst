@@ -237,6 +237,11 @@ The plan was reviewed before design work by working concrete failing cases throu
      - medium
      - The temperature sweep runs its three temperatures side by side again, since it starts after every other whole-circuit run. CI stays at four runs at once, which holds the 180 CPU minutes but not the 30 minutes that the specification aims at (ci_budget).
      - runs/ci_time.md and runs/attempts/ci_budget.md.
+   * - R42
+     - The datasheet's first paragraph and conditions table claimed the 100 mV ripple hold with no tone frequency and without the clock-synchronous miss.
+     - medium
+     - Both name the 100 kHz tone and the listed miss ripple_at_clk_out.
+     - Reading.
    * - L1
      - The ota and transfer benches load the integrator with a stand-in pair (nfet W=4 L=1) instead of the driver's own input pair.
      - low
